@@ -1,0 +1,44 @@
+# numtank
+
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+CELLS := pair_n pair_p
+CONFIGS := pair
+PACKAGE := $(wildcard numtank/*.tcl)
+
+GDS := $(CELLS:%=build/gds/%.gds)
+
+.PHONY: all test unit signoff clean
+.DELETE_ON_ERROR:
+
+all: $(GDS)
+
+build/gds/%.gds: cells/%.tcl $(PACKAGE)
+	@mkdir -p build/gds build/log
+	@echo "building $*"
+	@$(MAGIC) $< > build/log/$*.log 2>&1 </dev/null || { tail -20 build/log/$*.log; exit 1; }
+	@grep -q "^Error\|numtank:" build/log/$*.log && { grep "^Error\|numtank:" build/log/$*.log; rm -f $@; exit 1; } || true
+	@test -s $@ || { echo "no GDS written for $*"; exit 1; }
+
+test: all
+	@unit=0; $(MAKE) --no-print-directory unit || unit=1; \
+	$(MAKE) --no-print-directory signoff || exit 1; exit $$unit
+
+unit:
+	tclsh tests/all.tcl
+
+signoff: all
+	@mkdir -p build/log
+	@status=0; for config in $(CONFIGS); do \
+	    start=$$(date +%s); \
+	    signoff run signoff/$$config.toml > build/log/signoff_$$config.txt 2>&1; code=$$?; \
+	    cat build/log/signoff_$$config.txt; \
+	    verdict=$$(tail -1 build/log/signoff_$$config.txt | sed -n 's/^SIGNOFF \([A-Z]*\).*/\1/p'); \
+	    echo "signoff $$config: verdict $${verdict:-NONE}, exit $$code, $$(( $$(date +%s) - start )) s wall time"; \
+	    case "$$verdict" in PASS|OPEN) ;; *) status=1 ;; esac; \
+	    [ $$code -eq 0 ] || status=1; \
+	done; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,99 @@
+Design review
+=============
+
+The numtank VCO is a complementary cross-coupled LC oscillator on SKY130
+thick-oxide devices, tuned over 948 to 1396 MHz in five sub-bands. Before any
+design work its plan was broken by working concrete cases through it at the
+worst corner, with real loads and parasitics. The table below lists each fault
+that was found, with its fix and the test or run that covers it.
+
+Rows DR1 to DR8 are the faults of Design review of the architecture, and their
+fixes are part of numtank architecture (sections Design, Sign-off and Budgets)
+and the specification. Rows R2-1 to R2-4 come from a second review of the same
+plan, and their fixes are rules that the parts will follow when they are
+built. A row stays open until the test or run that covers it exists. Only the
+cross-coupled pair cells and their layout check are being built now, so every
+row is open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 16 10
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+     - state
+   * - DR1
+     - At ss the referenced coil's met5 sits at the kit's high corner (0.032 ohm/sq) and 85 C, so it reaches 6.9 ohm, or 8.2 ohm with skin effect. R_p in sub-band 4 falls to 98 to 113 ohm instead of the 160 ohm assumed, and a 120/240 um pair has a margin of 0.92 to 0.94 and never starts.
+     - high
+     - The core is sized at ss in sub-band 4 with the kit's high R and tc1 in the pi model. The VCO uses a coil of 3 whole turns, 400 to 450 um across and 25 to 30 um wide, a tail near 5 mA, an amplitude target of at least 0.7 V at ss and a start-up margin of 1.8 to 2.0 set from the settling row.
+     - ``startup`` at ss in sub-band 4, and a sizing test against one ngspice point
+     - open: startup bench and sizing procedures not built
+   * - DR2
+     - A 0.7 pF varactor gives 13 MHz/V in sub-band 4 at tt and 11 MHz/V at ff. The 20 MHz/V floor needs a varactor minimum of about 45 % of the tank capacitance at 1396 MHz for any L, so the whole 948 to 1396 MHz band cannot be reached.
+     - high
+     - The varactor is sized for at least 24 MHz/V in sub-band 4 at ff with the coupling MIM included. Whole-band coverage stays a stretch row, and the sizing procedure reports the top of the band that is left. Coil loss, bank Con/Coff and switched varactor segments are studied and recorded.
+     - ``kvco`` at ff, and the Kvco-floor check in the sizing procedure with tests on both sides of the floor
+     - open: kvco bench and sizing procedure not built
+   * - DR3
+     - With a margin of 2.5 at ss, a pair cut to a third still has a margin of 1.4 to 1.6. It settles in 45 to 60 ns at full amplitude, so the narrow-pair fault is caught only by a weaker design.
+     - high
+     - The margin is set from the settling row and the Monte Carlo spread, never from the fault. One fault entry is written against settling, and it stays a listed miss if the final margin is above about 2.1.
+     - ``narrow_pair`` fault entry, and a sizing test that prints the margin at W/3 at ss
+     - open: core and fault entry not built
+   * - DR4
+     - An open gate on the largest bank unit turns sub-band 4 into a copy of sub-band 3. fmin rises to 1012 to 1026 MHz and the range stays at 31.9 to 32.5 % with no overlap broken, so the fault fails no row.
+     - high
+     - ``band_step`` (each sub-band at least 30 MHz below the one above, at the top of the control range) joins the tuning-range rows. The fault opens unit 1's gate instead, with one entry against ``band_step`` and one against ``band_overlap`` that is a listed miss where the overlap margin hides it. The patched run must complete.
+     - ``open_band_gate`` fault entries
+     - open: bank and band bench not built
+   * - DR5
+     - A coil that is mirror-symmetric about its ports can hold only whole turns, yet the plan drew the referenced 3.5-turn coil in that style.
+     - high
+     - The generator has two styles. The symmetric style takes whole turns, is used by the VCO and refuses 3.5 with one clear error. The plain style takes half turns with an underpass and an off-axis tap, and it draws the referenced geometry.
+     - generator tests for the refusal and for the referenced coil drawn DRC-clean
+     - open: spiral generator not built
+   * - DR6
+     - The plan took met5 R from the kit's 0.0275 ohm/sq, while Magic extracts 0.029 ohm/sq and 0.38 ohm per via4 cut. The DC comparison is then off by 5.2 to 5.5 % at every point, so the 5 % row can never pass.
+     - medium
+     - The model's nominal DC R uses Magic's coefficients, so that the comparison tests squares, bends and vias. Corners scale by the kit's res-corner ratio and temperature by tc1, and the DC comparison carries no temperature or skin term.
+     - ``r_error_pct`` at all 12 spiral points, and one point against a hand count of squares
+     - open: spiral sweep and bench not built
+   * - DR7
+     - ``lc_error_pct`` read device capacitances by instance name. Extraction renumbers the devices, so ngspice fails and every figure of the tune run is void at every corner.
+     - medium
+     - C is taken as Im(Y)/w across outp and outn from an .ac run at the operating point, with the spiral model's branch removed. No figure reads a device by name.
+     - ``lc_error_pct`` on the band bench at each corner, and one point against the device sum from the schematic run
+     - open: band bench not built
+   * - DR8
+     - The first bench plan needs at least 79 CPU-minutes at 20 s per tune run before DRC, LVS, extraction and faults, which is more than 60 minutes on 2 cores. A reduced ss start-up deck with the kick at t = 0 also stalled at 11.5 ps after 60 s.
+     - high
+     - Tune is split into ``band`` (vctrl low and high) and ``kvco`` (mid plus and minus 0.1 V), both started from an .ic. Start-up ends near 120 ns with a 100 ps kick at the end of the ramp. A post script checks the model, Monte Carlo runs in sub-band 4 only and stays out of the schematic check, and the costed table of runs is kept under 45 minutes on 2 cores.
+     - the time of each signoff run in the CI log, and the costed table of runs
+     - open: no VCO bench exists to time
+   * - R2-1
+     - The coil model has no current-crowding term and R is compared only at DC. For the met4-shunted 28 um coil with 2 um gaps at ss the model gives 4 ohm and Q 7.4 at 948 MHz, but crowding (1 + 0.1 (f/fcrit)^2 with fcrit near 355 MHz, a factor of 1.7) gives 5.3 ohm and Q 5.6, so a simulated 0.7 V is about 0.53 V on silicon.
+     - high
+     - The coil R model gets a current-crowding term that depends on width, spacing and sheet resistance. The term is checked at 948 and 1396 MHz against a filament split of each trace in the numpy cross-check script.
+     - the crowding comparison at 948 and 1396 MHz in the numpy cross-check script, then ``startup`` at ss in sub-band 4
+     - open: spiral model and cross-check script not built
+   * - R2-2
+     - Start-up runs only at mid-control, although amplitude and start-up are worst at low control voltage. At ss in sub-band 4 with vctrl at 0.3 V the varactor adds about 0.6 pF to a 5.3 pF tank and R_p falls about 10 %, so 0.64 V at mid-control becomes about 0.58 V. The band bench cannot see it because it presets the swing and only counts zero crossings.
+     - high
+     - Startup also runs in sub-band 4 at ``vctrl_lo`` at every corner, and the amplitude and settling rows are held on the worst run.
+     - ``startup`` in sub-band 4 at ``vctrl_lo`` at tt, ss and ff
+     - open: startup bench not built
+   * - R2-3
+     - The varactor's inner nodes are biased through resistors behind the MIM and settle in about 120 ns (about 12 pF with 10 kohm), while a run lasts 30 ns. At ff in sub-band 4 with a 1.6 V peak preset, the junctions start about 0.6 V off bias, so Kvco reads about 10 % high (a true 19 MHz/V prints 21) and the overlap is wrong. The FFT check agrees because it reads the same waveform.
+     - medium
+     - The band and kvco transients preset the swing as coil current, with outp equal to outn and the varactor inner nodes at their DC bias. A run whose frequency or amplitude still drifts between an early and a late window fails.
+     - the drift check between an early and a late window in ``band`` and ``kvco``
+     - open: band and kvco benches not built
+   * - R2-4
+     - The supply ramps from 0 V while the 50 uA into ibias is constant, so the initial operating point has the mirror gate at about 1.1 V before the supply exists. On silicon a 5 pF filter on that gate takes 5 pF x 1.1 V / 50 uA = 110 ns to charge, which misses the specification's 100 ns while the bench prints 30 to 40 ns.
+     - high
+     - The reference current ramps from 0 to 50 uA with the supply in startup and startup_mc, and the mirror gate starts at 0 V.
+     - ``settle_ns`` from ``startup`` and ``startup_mc`` with the ramped reference
+     - open: startup and startup_mc benches not built

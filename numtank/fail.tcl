@@ -1,0 +1,5 @@
+# Refusal
+
+proc numtank::fail {message} {
+    return -code error -errorcode {NUMTANK REFUSED} "numtank: $message"
+}

@@ -1,0 +1,68 @@
+# numtank
+
+numtank is a Tcl package for Magic 8.3 that draws the cells an LC oscillator needs on SKY130 thick-oxide devices (nfet_g5v0d10v5 and pfet_g5v0d10v5 at 3.3 V). Every shape is painted with Magic's box and paint commands on the kit's layer types, and no kit generator or kit cell is used. The library is proven by one VCO for the DVB-H local oscillator, 948 to 1396 MHz, which is still being built.
+
+## What you need
+
+| tool | used for |
+|---|---|
+| Magic 8.3 with the sky130A kit under `$PDK_ROOT` | drawing, extraction, the layout check |
+| netgen, ngspice, KLayout | LVS, simulation and DRC, through `signoff` |
+| `signoff` | the project's sign-off command; only a last line of `SIGNOFF PASS` is signed off |
+| tclsh 8.6 with tcltest, GNU make, patch | the build, the unit tests and the planted faults |
+
+On Debian the last row installs with `apt-get install tcl make patch`. Magic, netgen, ngspice, KLayout, the kit and `signoff` are expected on the machine.
+
+## Commands
+
+    make          # builds every layout (build/gds) and netlist
+    make test     # unit tests, then signoff run on every configuration
+
+`make test` runs `signoff run signoff/NAME.toml` for each configuration and prints its wall time. A run that ends in `SIGNOFF OPEN` has failed only on rows of `signoff/pending`, which lists everything not met or not built yet, with its reason. Only `SIGNOFF PASS` as the last line means the configuration is signed off.
+
+## Using the package
+
+Inside Magic (`magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc`):
+
+    lappend auto_path /path/to/numtank/numtank
+    package require numtank
+    numtank::cross_pair nfet_g5v0d10v5 15 0.5 "D A B B A A B B A D"
+
+All sizes are in um on the 5 nm grid. Each procedure checks its inputs before it paints anything and refuses a bad one with a single line that begins with `numtank:`.
+
+| procedure | draws |
+|---|---|
+| `finger_row kind width length order ?x y? ?top_gates?` | one row of thick-oxide fingers with shared diffusion, contacts to metal 1 on every strip, and a poly contact on each gate, above the row for the letters in `top_gates` and below it for the others |
+| `guard_ring kind x0 y0 x1 y1` | a closed tap ring (`p` for P+ substrate, `n` for N+ in its own N-well) with licon, li, mcon and metal 1 along its whole length |
+| `cross_pair kind width length order ?x y?` | a cross-coupled pair in one common-centroid row, with its buses, cross-coupling and rings, and the ports labelled on metal |
+| `via_stack via x0 y0 x1 y1` | a via1 or via2 area with both metals |
+| `order_check order`, `centroid_check order` | the strip roles of an order, and the matched-pair rules |
+
+In an order, `A`, `B` and other capital letters are device fingers and `D` is a dummy, allowed only at the row ends. Neighbouring fingers share a diffusion strip, so a change from one device to another must fall on a source strip. A dummy's gate is tied on li to its outer strip, which is wired to the source. `cross_pair` also needs devices A and B with equal, even finger counts, the same sum of finger positions, and exactly one dummy at each end. Its buses need a finger width of at least 2.1 um, and a finger over 24 um would put the row centre beyond the 15 um latch-up reach of the ring.
+
+The thick-oxide marker and the implants are not painted as layers of their own. Magic writes them into the GDS from the thick-oxide (`mv`) types.
+
+## Cells
+
+| cell | contents | ports |
+|---|---|---|
+| `pair_n` | NMOS pair, 8 fingers of 15 um per device at L = 0.5 um (120 um), in a P+ substrate ring | outp outn tail vss |
+| `pair_p` | PMOS pair, 16 fingers of 15 um per device at L = 0.5 um (240 um), in an N-well with an N+ ring inside and a P+ ring outside | outp outn vdd vss |
+
+Device A has its drain on `outp` and its gate on `outn`, and device B the reverse. These are the baseline sizes; the VCO core sets its own through the procedures' parameters. Each cell is built by `cells/NAME.tcl` and described by the hand-written schematic `cells/NAME.spice`.
+
+## Layout check
+
+`checks/layout_check.tcl` reads each built GDS and measures what RC extraction cannot see. It is described in doc/layout_check.rst and runs as the `layout` bench of `signoff/pair.toml`.
+
+## Repository
+
+| folder | contents |
+|---|---|
+| numtank/ | the package, one procedure a file |
+| cells/ | build scripts and schematics |
+| checks/ | the project's own checks |
+| signoff/ | configurations, the locked limits copies and the pending list |
+| tests/ | tcltest files, own inputs in tests/cases, planted faults in tests/faults |
+| doc/ | the design review table and reports |
+| build/ | everything generated, never committed |
