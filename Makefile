@@ -3,16 +3,23 @@
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
-CELLS := pair_n pair_p
-CONFIGS := pair
+CELLS := pair_n pair_p core_pair_n core_pair_p
+CONFIGS := pair vco
 PACKAGE := $(wildcard numtank/*.tcl)
 
 GDS := $(CELLS:%=build/gds/%.gds)
+COIL := -turns 3 -outer 410 -width 25 -spacing 2 -shunt 1
+MODELS := build/models/coil.spice
 
 .PHONY: all test unit signoff clean
 .DELETE_ON_ERROR:
 
-all: $(GDS)
+all: $(GDS) $(MODELS)
+
+# VCO coil, symmetric 3 turns with the met4 shunt
+build/models/coil.spice: models/coil_model.tcl sizing/coil_l.tcl sizing/coil_r.tcl Makefile
+	@mkdir -p build/models
+	tclsh models/coil_model.tcl $(COIL) -output $@
 
 build/gds/%.gds: cells/%.tcl $(PACKAGE)
 	@mkdir -p build/gds build/log

@@ -1,69 +1,65 @@
 * startup bench
 
-* Three copies start together: sub-band 4 at mid-control, sub-band 4 at the
-* low end of the control range, and sub-band 0 at mid-control. Each has its
-* own supply so that its current is measured alone.
+* One core starts three times: sub-band 4 at mid-control, sub-band 4 at the low
+* end of the control range, where the tank loss is highest, and sub-band 0 at
+* mid-control. The runs are sequential because three copies in one transient
+* share its time step, and at tt the copy at vctrl_lo then stopped on a step
+* too small.
+Xdut vdd 0 outp outn vc band band band band ibias vco_core
+Xcoil outp outn coil
 
-Xsb4_mid vdd1 0 outp1 outn1 vmid on1 on1 on1 on1 ibias1 vco_core
-Xsb4_lo vdd2 0 outp2 outn2 vlo on2 on2 on2 on2 ibias2 vco_core
-Xsb0_mid vdd3 0 outp3 outn3 vmid 0 0 0 0 ibias3 vco_core
-Xcoil1 outp1 outn1 coil
-Xcoil2 outp2 outn2 coil
-Xcoil3 outp3 outn3 coil
-
-* supply, reference and band bits ramp together from 0 V at t = 0
-Vdd1 vdd1 0 PWL(0 0 {ramp} {vdd})
-Vdd2 vdd2 0 PWL(0 0 {ramp} {vdd})
-Vdd3 vdd3 0 PWL(0 0 {ramp} {vdd})
-Iref1 vdd1 ibias1 PWL(0 0 {ramp} {iref})
-Iref2 vdd2 ibias2 PWL(0 0 {ramp} {iref})
-Iref3 vdd3 ibias3 PWL(0 0 {ramp} {iref})
-Von1 on1 0 PWL(0 0 {ramp} {vdd})
-Von2 on2 0 PWL(0 0 {ramp} {vdd})
-Vmid vmid 0 {vctrl_mid}
-Vlo vlo 0 {vctrl_lo}
+* Supply, reference and band bits ramp together from 0 V at t = 0. The DC
+* values serve the operating point only; the transient starts from the ramps.
+Vdd vdd 0 DC {vdd} PWL(0 0 {ramp} {vdd})
+Iref vdd ibias DC {iref} PWL(0 0 {ramp} {iref})
+Vband band 0 DC {vdd * on} PWL(0 0 {ramp} {vdd * on})
+Vc vc 0 {low * vctrl_lo + (1 - low) * vctrl_mid}
+.param on = 1 low = 0
 
 * divider load and the start-up kick at the end of the ramp
-Cl1p outp1 0 {cload}
-Cl1n outn1 0 {cload}
-Cl2p outp2 0 {cload}
-Cl2n outn2 0 {cload}
-Cl3p outp3 0 {cload}
-Cl3n outn3 0 {cload}
-Ik1 outp1 outn1 PULSE(0 {kick / 100p} {ramp} 1p 1p 100p 1)
-Ik2 outp2 outn2 PULSE(0 {kick / 100p} {ramp} 1p 1p 100p 1)
-Ik3 outp3 outn3 PULSE(0 {kick / 100p} {ramp} 1p 1p 100p 1)
+Clp outp 0 {cload}
+Cln outn 0 {cload}
+Ik outp outn PULSE(0 {kick / 100p} {ramp} 1p 1p 100p 1)
 
 .control
 set num_threads=1
+
+* tail drain voltage at the DC point, where the pair sits balanced
+op
+let tail_vds_v = v(xdut.tail)
+print tail_vds_v
+
+* sub-band 4 at mid-control
 tran 20p 120n
-
-* waveforms for the envelope post script
-let vd1 = v(outp1) - v(outn1)
-let vd2 = v(outp2) - v(outn2)
-let vd3 = v(outp3) - v(outn3)
-wrdata wave_sb4_mid.txt vd1
-wrdata wave_sb4_lo.txt vd2
-wrdata wave_sb0_mid.txt vd3
-
-* supply current over the last 20 ns, reference included
-meas tran idd1 avg i(vdd1) from=100n to=120n
-meas tran idd2 avg i(vdd2) from=100n to=120n
-meas tran idd3 avg i(vdd3) from=100n to=120n
-let idd_ma = -1000 * idd1
-print idd_ma
-let idd_ma = -1000 * idd2
-print idd_ma
-let idd_ma = -1000 * idd3
+let vd = v(outp) - v(outn)
+wrdata wave_sb4_mid.txt vd
+meas tran idd avg i(vdd) from=100n to=120n
+let idd_ma = -1000 * idd
 print idd_ma
 
-* tail drain voltage at the DC point, before the oscillation has grown
-meas tran tail1 find v(xsb4_mid.tail) at=12n
-meas tran tail3 find v(xsb0_mid.tail) at=12n
-let tail_vds_v = tail1
+* sub-band 4 at vctrl_lo
+alterparam low = 1
+reset
+tran 20p 120n
+let vd = v(outp) - v(outn)
+wrdata wave_sb4_lo.txt vd
+meas tran idd avg i(vdd) from=100n to=120n
+let idd_ma = -1000 * idd
+print idd_ma
+
+* sub-band 0 at mid-control, band bits held low
+alterparam low = 0
+alterparam on = 0
+reset
+op
+let tail_vds_v = v(xdut.tail)
 print tail_vds_v
-let tail_vds_v = tail3
-print tail_vds_v
+tran 20p 120n
+let vd = v(outp) - v(outn)
+wrdata wave_sb0_mid.txt vd
+meas tran idd avg i(vdd) from=100n to=120n
+let idd_ma = -1000 * idd
+print idd_ma
 .endc
 
 .end

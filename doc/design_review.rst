@@ -11,9 +11,10 @@ Rows DR1 to DR8 are the faults of Design review of the architecture, and their
 fixes are part of numtank architecture (sections Design, Sign-off and Budgets)
 and the specification. Rows R2-1 to R2-4 come from a second review of the same
 plan, and their fixes are rules that the parts will follow when they are
-built. A row stays open until the test or run that covers it exists. Only the
-cross-coupled pair cells and their layout check are being built now, so every
-row is open.
+built. A row stays open until the test or run that covers it exists. A row that is
+closed on the schematic is held there by ``signoff run signoff/vco.toml``
+(items ``ROW/schematic``) and stays open on the extracted core until vco_core
+has a layout.
 
 .. list-table::
    :header-rows: 1
@@ -29,8 +30,8 @@ row is open.
      - At ss the referenced coil's met5 sits at the kit's high corner (0.032 ohm/sq) and 85 C, so it reaches 6.9 ohm, or 8.2 ohm with skin effect. R_p in sub-band 4 falls to 98 to 113 ohm instead of the 160 ohm assumed, and a 120/240 um pair has a margin of 0.92 to 0.94 and never starts.
      - high
      - The core is sized at ss in sub-band 4 with the kit's high R and tc1 in the pi model. The VCO uses a coil of 3 whole turns, 400 to 450 um across and 25 to 30 um wide, a tail near 5 mA, an amplitude target of at least 0.7 V at ss and a start-up margin of 1.8 to 2.0 set from the settling row.
-     - ``startup`` at ss in sub-band 4, and a sizing test against one ngspice point
-     - open: startup bench and sizing procedures not built
+     - ``startup`` at ss in sub-band 4 at mid-control and at ``vctrl_lo``, and the sizing tests ``sizing-margin-spice`` and ``sizing-amplitude-spice`` against one ngspice point each
+     - closed on the schematic: ``startup`` at ss gives 0.867 V and 54.0 ns in sub-band 4 at ``vctrl_lo`` with the 3-turn, 410 um coil with the met4 shunt (doc/reports/sizing.rst)
    * - DR2
      - A 0.7 pF varactor gives 13 MHz/V in sub-band 4 at tt and 11 MHz/V at ff. The 20 MHz/V floor needs a varactor minimum of about 45 % of the tank capacitance at 1396 MHz for any L, so the whole 948 to 1396 MHz band cannot be reached.
      - high
@@ -42,7 +43,7 @@ row is open.
      - high
      - The margin is set from the settling row and the Monte Carlo spread, never from the fault. One fault entry is written against settling, and it stays a listed miss if the final margin is above about 2.1.
      - ``narrow_pair`` fault entry, and a sizing test that prints the margin at W/3 at ss
-     - open: core and fault entry not built
+     - closed on the schematic for the margin: 1.56 at ss in sub-band 4 at ``vctrl_lo``, chosen from ``startup`` (54.0 ns at ss) and ``startup_mc`` (23.1 to 29.1 ns over 40 samples), with 0.65 for the W/3 pair at the 3 mA it can carry. The fault entry waits for the core's layout.
    * - DR4
      - An open gate on the largest bank unit turns sub-band 4 into a copy of sub-band 3. fmin rises to 1012 to 1026 MHz and the range stays at 31.9 to 32.5 % with no overlap broken, so the fault fails no row.
      - high
@@ -72,19 +73,19 @@ row is open.
      - high
      - Tune is split into ``band`` (vctrl low and high) and ``kvco`` (mid plus and minus 0.1 V), both started from an .ic. Start-up ends near 120 ns with a 100 ps kick at the end of the ramp. A post script checks the model, Monte Carlo runs in sub-band 4 only and stays out of the schematic check, and the costed table of runs is kept under 45 minutes on 2 cores.
      - the time of each signoff run in the CI log, and the costed table of runs
-     - open: no VCO bench exists to time
+     - open: doc/costs.rst times ``startup`` (15.7 to 25.5 s a run) and ``startup_mc`` (5.1 s a sample) on the schematic, 265 CPU seconds in all; ``band`` and ``kvco`` are not built
    * - R2-1
      - The coil model has no current-crowding term and R is compared only at DC. For the met4-shunted 28 um coil with 2 um gaps at ss the model gives 4 ohm and Q 7.4 at 948 MHz, but crowding (1 + 0.1 (f/fcrit)^2 with fcrit near 355 MHz, a factor of 1.7) gives 5.3 ohm and Q 5.6, so a simulated 0.7 V is about 0.53 V on silicon.
      - high
      - The coil R model gets a current-crowding term that depends on width, spacing and sheet resistance. The term is checked at 948 and 1396 MHz against a filament split of each trace in the numpy cross-check script.
      - the crowding comparison at 948 and 1396 MHz in the numpy cross-check script, then ``startup`` at ss in sub-band 4
-     - open: spiral model and cross-check script not built
+     - closed for the VCO coil: ``coil-filaments-vco-ss-948`` and ``-1396`` compare the model's term with a filament split at ss (1.132 against 1.135 and 1.197 against 1.212). The case held for the missing term, but three turns around a large opening crowd far less than the usual estimate, so the factor is 1.13 to 1.21 and not 1.7. The spiral generator's own model is not built yet
    * - R2-2
      - Start-up runs only at mid-control, although amplitude and start-up are worst at low control voltage. At ss in sub-band 4 with vctrl at 0.3 V the varactor adds about 0.6 pF to a 5.3 pF tank and R_p falls about 10 %, so 0.64 V at mid-control becomes about 0.58 V. The band bench cannot see it because it presets the swing and only counts zero crossings.
      - high
      - Startup also runs in sub-band 4 at ``vctrl_lo`` at every corner, and the amplitude and settling rows are held on the worst run.
      - ``startup`` in sub-band 4 at ``vctrl_lo`` at tt, ss and ff
-     - open: startup bench not built
+     - closed on the schematic: the run at ``vctrl_lo`` is the worst for amplitude and settling at every corner (0.867 V and 54.0 ns at ss against 0.978 V and 47.5 ns at mid-control)
    * - R2-3
      - The varactor's inner nodes are biased through resistors behind the MIM and settle in about 120 ns (about 12 pF with 10 kohm), while a run lasts 30 ns. At ff in sub-band 4 with a 1.6 V peak preset, the junctions start about 0.6 V off bias, so Kvco reads about 10 % high (a true 19 MHz/V prints 21) and the overlap is wrong. The FFT check agrees because it reads the same waveform.
      - medium
@@ -96,4 +97,4 @@ row is open.
      - high
      - The reference current ramps from 0 to 50 uA with the supply in startup and startup_mc, and the mirror gate starts at 0 V.
      - ``settle_ns`` from ``startup`` and ``startup_mc`` with the ramped reference
-     - open: startup and startup_mc benches not built
+     - closed on the schematic: with the ramped reference the first core, whose 8/1 um tail unit gave a 100 x 8 x 1 um gate, did not reach its amplitude by 120 ns at ss, because the reference charged the mirror gate until about 60 ns. The tail unit is now 4/0.5 um, and the mirror gate settles in about 20 ns

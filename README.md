@@ -1,6 +1,6 @@
 # numtank
 
-numtank is a Tcl package for Magic 8.3 that draws the cells an LC oscillator needs on SKY130 thick-oxide devices (nfet_g5v0d10v5 and pfet_g5v0d10v5 at 3.3 V). Every shape is painted with Magic's box and paint commands on the kit's layer types, and no kit generator or kit cell is used. The library is proven by one VCO for the DVB-H local oscillator, 948 to 1396 MHz, which is still being built.
+numtank is a Tcl package for Magic 8.3 that draws the cells an LC oscillator needs on SKY130 thick-oxide devices (nfet_g5v0d10v5 and pfet_g5v0d10v5 at 3.3 V). Every shape is painted with Magic's box and paint commands on the kit's layer types, and no kit generator or kit cell is used. The library is proven by one VCO for the DVB-H local oscillator, 948 to 1396 MHz, which is still being built: its core exists as a schematic held to the start-up rows, and its layout does not exist yet.
 
 ## What you need
 
@@ -10,8 +10,9 @@ numtank is a Tcl package for Magic 8.3 that draws the cells an LC oscillator nee
 | netgen, ngspice, KLayout | LVS, simulation and DRC, through `signoff` |
 | `signoff` | the project's sign-off command; only a last line of `SIGNOFF PASS` is signed off |
 | tclsh 8.6 with tcltest, GNU make, patch | the build, the unit tests and the planted faults |
+| python3 with NumPy | the coil's filament cross-check |
 
-On Debian the last row installs with `apt-get install tcl make patch`. Magic, netgen, ngspice, KLayout, the kit and `signoff` are expected on the machine.
+On Debian the tclsh row installs with `apt-get install tcl make patch`, and NumPy with `python3 -m pip install numpy`. Magic, netgen, ngspice, KLayout, the kit and `signoff` are expected on the machine.
 
 ## Commands
 
@@ -48,8 +49,19 @@ The thick-oxide marker and the implants are not painted as layers of their own. 
 |---|---|---|
 | `pair_n` | NMOS pair, 8 fingers of 15 um per device at L = 0.5 um (120 um), in a P+ substrate ring | outp outn tail vss |
 | `pair_p` | PMOS pair, 16 fingers of 15 um per device at L = 0.5 um (240 um), in an N-well with an N+ ring inside and a P+ ring outside | outp outn vdd vss |
+| `core_pair_n` | the VCO core's NMOS pair, 10 fingers per device (150 um), drawn as `pair_n` | outp outn tail vss |
+| `core_pair_p` | the VCO core's PMOS pair, 20 fingers per device (300 um), drawn as `pair_p` | outp outn vdd vss |
+| `vco_core` | schematic only: both core pairs, the 1:100 tail mirror, four switched MIM units and the varactor | vdd vss outp outn vctrl band3 band2 band1 band0 ibias |
 
-Device A has its drain on `outp` and its gate on `outn`, and device B the reverse. These are the baseline sizes; the VCO core sets its own through the procedures' parameters. Each cell is built by `cells/NAME.tcl` and described by the hand-written schematic `cells/NAME.spice`.
+Device A has its drain on `outp` and its gate on `outn`, and device B the reverse. `pair_n` and `pair_p` are the baseline sizes, and the core pairs are the sizes that the sizing study chose. Each cell is built by `cells/NAME.tcl`. The schematics of `pair_n`, `pair_p` and `vco_core` are hand-written; those of the core pairs are typed out by `tclsh cells/pair_netlist.tcl NAME n|p FINGERS`.
+
+## VCO core
+
+`signoff/vco.toml` holds vco_core's schematic to the start-up rows at tt, ss and ff and over 40 mismatch samples, with the coil model that `make` writes to `build/models/coil.spice` (`models/coil_model.tcl`, a symmetric 3-turn coil 410 um across with 25 um met5 and a met4 shunt). The sizing procedures in `sizing/` are described in doc/reports/sizing_procedures.rst, and the study that set the core in doc/reports/sizing.rst. To repeat the study's sweep of every sub-band and control point at tt, ss and ff, run
+
+    tclsh sizing/study.tcl -jobs 2 -out build/study/base
+
+which takes about 8 CPU-minutes.
 
 ## Layout check
 
@@ -61,6 +73,10 @@ Device A has its drain on `outp` and its gate on `outn`, and device B the revers
 |---|---|
 | numtank/ | the package, one procedure a file |
 | cells/ | build scripts and schematics |
+| sizing/ | sizing procedures and the sizing study |
+| models/ | the coil model writer |
+| benches/ | the start-up benches and their envelope measurement |
+| crosscheck/ | the filament split of the coil's cross-section (numpy) |
 | checks/ | the project's own checks |
 | signoff/ | configurations, the locked limits copies and the pending list |
 | tests/ | tcltest files, own inputs in tests/cases, planted faults in tests/faults |
