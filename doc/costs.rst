@@ -16,15 +16,20 @@ startup at tt, schematic                 1      19.5        19.5
 startup at ss, schematic                 1      15.7        15.7
 startup at ff, schematic                 1      25.5        25.5
 startup_mc sample at tt, schematic       40     5.1         204
-total                                                       265
+band at tt, schematic                    1      38.4        38.4
+band at ss, schematic                    1      25.4        25.4
+band at ff, schematic                    1      48.0        48.0
+kvco at tt, schematic                    1      32.8        32.8
+kvco at ss, schematic                    1      27.5        27.5
+kvco at ff, schematic                    1      45.8        45.8
+total                                                       483
 =======================================  =====  ==========  ===========
 
-On 2 cores this is about 2.2 minutes, against the 45-minute budget. The whole of ``make test``
-took 1 min 27 s of wall time on an 8-core machine, of which ``signoff run signoff/pair.toml``
-took 16 s and ``signoff run signoff/vco.toml`` 46 s.
+A band or kvco run holds ten transients of 50 ns, one for each sub-band at each of its two
+control points, and each band transient follows an .ac sweep of 101 points. On 2 cores the
+total is about 4.0 minutes, against the 45-minute budget. ``signoff run signoff/vco.toml``
+took 72.7 s of wall time on an 8-core machine, and ``signoff run signoff/pair.toml`` 16 s.
 
-These runs are not built or not timed yet: band and kvco (30 runs each on the schematic and 30
-each on the extracted core), every bench on the extracted core, and the planted faults of the
-VCO. A sample of startup_mc at 5.1 s is the cost of one 120 ns transient. The 30 ns band and
-kvco transients of the plan are therefore expected near a quarter of that, but the first band
-run decides it.
+These runs are not built or not timed yet: every bench on the extracted core, and the planted
+faults of the VCO. A transient of 50 ns costs 2.5 to 4.8 s on the schematic, so the first
+extracted run decides the rest.

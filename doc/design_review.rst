@@ -37,7 +37,7 @@ has a layout.
      - high
      - The varactor is sized for at least 24 MHz/V in sub-band 4 at ff with the coupling MIM included. Whole-band coverage stays a stretch row, and the sizing procedure reports the top of the band that is left. Coil loss, bank Con/Coff and switched varactor segments are studied and recorded.
      - ``kvco`` at ff, and the Kvco-floor check in the sizing procedure with tests on both sides of the floor
-     - open: kvco bench and sizing procedure not built
+     - closed on the schematic: ``kvco`` gives 27.42 MHz/V in sub-band 4 at ff, and ``sizing-kvco-floor`` accepts a floor 0.1 % under the procedure's Kvco and refuses one 0.1 % over it. The band left at tt is 949.70 to 1373.92 MHz (doc/reports/sizing.rst)
    * - DR3
      - With a margin of 2.5 at ss, a pair cut to a third still has a margin of 1.4 to 1.6. It settles in 45 to 60 ns at full amplitude, so the narrow-pair fault is caught only by a weaker design.
      - high
@@ -67,7 +67,7 @@ has a layout.
      - medium
      - C is taken as Im(Y)/w across outp and outn from an .ac run at the operating point, with the spiral model's branch removed. No figure reads a device by name.
      - ``lc_error_pct`` on the band bench at each corner, and one point against the device sum from the schematic run
-     - open: band bench not built
+     - open in part: ``lc_error_pct`` reads C from Im(Y)/w with the coil's series branch (``coil_branch``) measured alone and taken out, and gives 0.66 to 2.63 % on the schematic at every corner. The comparison with the device sum is not done yet
    * - DR8
      - The first bench plan needs at least 79 CPU-minutes at 20 s per tune run before DRC, LVS, extraction and faults, which is more than 60 minutes on 2 cores. A reduced ss start-up deck with the kick at t = 0 also stalled at 11.5 ps after 60 s.
      - high
@@ -91,7 +91,7 @@ has a layout.
      - medium
      - The band and kvco transients preset the swing as coil current, with outp equal to outn and the varactor inner nodes at their DC bias. A run whose frequency or amplitude still drifts between an early and a late window fails.
      - the drift check between an early and a late window in ``band`` and ``kvco``
-     - open: band and kvco benches not built
+     - closed on the schematic: both benches preset 40 mA in the coil with outp equal to outn and the inner nodes at DC, and fail a run whose halves of 20 to 50 ns differ by more than 0.3 % in frequency or 3 % in amplitude (``band-post-drift``, ``tuning-drift-*``). The residual error is 0.12 % at ss in sub-band 4 at ``vctrl_lo`` against a 150 ns run
    * - R2-4
      - The supply ramps from 0 V while the 50 uA into ibias is constant, so the initial operating point has the mirror gate at about 1.1 V before the supply exists. On silicon a 5 pF filter on that gate takes 5 pF x 1.1 V / 50 uA = 110 ns to charge, which misses the specification's 100 ns while the bench prints 30 to 40 ns.
      - high

@@ -9,12 +9,12 @@ foreach part {corner_header spice_run} {
 unset part
 
 proc sizing::kvco {args} {
-    set usage "kvco corner l c_other vctrl ?-mim_w um? ?-mim_l um? ?-area um2? ?-perim um? ?-rbias ohm?"
+    set usage "kvco corner l c_other vctrl ?-mim_w um? ?-mim_l um? ?-area um2? ?-perim um? ?-rbias ohm? ?-floor MHz/V?"
     if {[llength $args] < 4 || [llength $args] % 2} {
         return -code error -errorcode {SIZING REFUSED} "sizing: usage is $usage"
     }
     lassign $args corner l c_other vctrl
-    set options [dict create -mim_w 30 -mim_l 30 -area 900 -perim 120 -rbias 1e6]
+    set options [dict create -mim_w 30 -mim_l 30 -area 900 -perim 120 -rbias 1e6 -floor 0]
     foreach {key value} [lrange $args 4 end] {
         if {![dict exists $options $key]} {
             return -code error -errorcode {SIZING REFUSED} "sizing: unknown option '$key', usage is $usage"
@@ -28,7 +28,7 @@ proc sizing::kvco {args} {
     set c_other [check_number c_other $c_other 0 1]
     set vctrl [check_number vctrl $vctrl -Inf]
     dict for {key value} $options {
-        dict set options $key [check_number [string range $key 1 end] $value 0]
+        dict set options $key [check_number [string range $key 1 end] $value 0 [expr {$key eq "-floor"}]]
     }
     set biases [list [expr {$vctrl - 0.1}] [expr {$vctrl + 0.1}]]
     if {[lindex $biases 0] < 0} {
@@ -75,5 +75,12 @@ proc sizing::kvco {args} {
     lassign [dict get $result c_branch] c_lo c_hi
     dict set result kvco_mhz_per_v [expr {($f_hi - $f_lo) / 0.2}]
     dict set result dcdv [expr {($c_hi - $c_lo) / 0.2}]
+
+    # Refuse a varactor whose slope falls under the floor
+    set floor [dict get $options -floor]
+    if {[dict get $result kvco_mhz_per_v] < $floor} {
+        return -code error -errorcode {SIZING REFUSED} [format "sizing: Kvco %.3f MHz/V at %s is under the floor of %g MHz/V" \
+            [dict get $result kvco_mhz_per_v] $corner $floor]
+    }
     return $result
 }

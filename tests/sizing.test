@@ -299,6 +299,16 @@ test sizing-kvco-limits {vctrl is accepted just inside 0.1 V and VDD - 0.1 V and
         [sizing_refusal {sizing::kvco tt 4.75e-9 2e-12 3.2001} {*at most 3.2 V*}]
 } -result {1 refused 1 refused}
 
+test sizing-kvco-floor {a floor 0.1 % under the Kvco passes and one 0.1 % over it is refused} -body {
+    set kvco [dict get [sizing::kvco ff 4.75e-9 2e-12 1.8] kvco_mhz_per_v]
+    set below [expr {$kvco * 0.999}]
+    set above [expr {$kvco * 1.001}]
+    puts [format "sizing kvco floor: %.4f MHz/V against floors of %.4f and %.4f" $kvco $below $above]
+    list [dict exists [sizing::kvco ff 4.75e-9 2e-12 1.8 -floor $below] kvco_mhz_per_v] \
+        [sizing_refusal {sizing::kvco ff 4.75e-9 2e-12 1.8 -floor $above} {*under the floor*}] \
+        [sizing_refusal {sizing::kvco ff 4.75e-9 2e-12 1.8 -floor -1} {*floor -1 must be at least 0*}]
+} -result {1 refused refused}
+
 test sizing-kvco-refusals {missing, non-numeric and non-physical inputs are refused} -body {
     list [sizing_refusal {sizing::kvco tt 4.75e-9 2e-12} {*usage*}] \
         [sizing_refusal {sizing::kvco nokit 4.75e-9 2e-12 1.65} {*unknown corner 'nokit'*}] \

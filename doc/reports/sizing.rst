@@ -89,30 +89,46 @@ once the core's layout exists.
 Kvco and the band
 -----------------
 
-``tclsh sizing/study.tcl -jobs 8 -out build/study/base`` starts the core in every sub-band at
-``vctrl_lo``, mid-control minus and plus 0.1 V and ``vctrl_hi`` at each corner (60 runs of
-120 ns, 66 s on 8 cores). It reads the frequency from the rising zero crossings of the last
-30 ns, and the amplitude and settle time from the same envelope code as the benches.
+The ``band`` and ``kvco`` benches of ``signoff run signoff/vco.toml`` give these figures on the
+schematic. Each transient starts from the operating point with 40 mA in the coil, so the swing
+begins with outp equal to outn and the varactor's inner nodes at their DC bias. The frequency
+comes from the rising zero crossings from 25 to 50 ns, and a run fails if the two halves of 20
+to 50 ns differ by more than 0.3 % in frequency or 3 % in amplitude.
 
 =======  ==================  =========  ==================  ===============  ===============
 corner   band (MHz)          range (%)  least overlap (MHz)  least step (MHz)  Kvco (MHz/V)
+=======  ==================  =========  ==================  ===============  ===============
+tt       949.70 to 1373.92   36.51      47.05               57.17            29.11 to 63.34
+ss       886.34 to 1302.83   38.05      43.74               56.02            31.86 to 69.68
+ff       1013.91 to 1453.00  35.60      52.19               58.67            27.42 to 58.60
+=======  ==================  =========  ==================  ===============  ===============
+
+Kvco is least in sub-band 4 and greatest in sub-band 0. At ff in sub-band 4 it is 27.42 MHz/V,
+above the 24 MHz/V target of the study and the 20 MHz/V limit. The FFT peak agrees with the
+crossings within 0.027 % and the LC estimate within 2.63 % at every point.
+
+At tt the five sub-bands cover 949.70 to 1373.92 MHz, which misses 1.70 MHz at the bottom of
+948 to 1396 MHz and 22.08 MHz at the top. Their geometric centre is 1142.3 MHz against 1150.4
+MHz. At ss the band moves down to 886.34 to 1302.83 MHz and misses the top by 93.17 MHz, and
+at ff it moves up to 1013.91 to 1453.00 MHz and misses the bottom by 65.91 MHz. The stretch
+rows ``band_low`` and ``band_high`` are therefore missed at every corner, by the small margins
+above at tt. No corner lies wholly outside the band.
+
+The sizing study (``tclsh sizing/study.tcl -jobs 8 -out build/study/base``) reads the same
+points from the last 30 ns of 120 ns start-up runs, and its frequencies run up to 1.1 % higher
+at ``vctrl_lo`` (896.1 against 886.34 MHz at ss in sub-band 4). In a start-up run the supply
+ramp lifts the varactor's inner node through the coupling MIM, and at 120 ns it has not yet
+returned to vctrl. The band bench at ss with point 8 alone and a 150 ns transient reads 886.93
+MHz from 10 to 30 ns and 885.25 MHz from 130 to 150 ns, so the bench's figure lies within 0.12
+% of the settled one.
+
+=======  ==================  =========  ==================  ===============  ===============
+corner   study band (MHz)    range (%)  least overlap (MHz)  least step (MHz)  Kvco (MHz/V)
 =======  ==================  =========  ==================  ===============  ===============
 tt       953.8 to 1375.7     36.2       43.2                57.3             28.4 to 61.9
 ss       896.1 to 1306.6     37.3       35.5                56.1             29.5 to 67.3
 ff       1015.3 to 1453.7    35.5       50.6                58.7             27.1 to 57.7
 =======  ==================  =========  ==================  ===============  ===============
-
-Kvco is least in sub-band 4 and greatest in sub-band 0. At ff in sub-band 4 it is 27.1 MHz/V,
-above the 24 MHz/V target of the study and the 20 MHz/V limit. The sub-bands overlap by 35.5
-MHz or more and step by 56.1 MHz or more at every corner.
-
-At tt the five sub-bands cover 953.8 to 1375.7 MHz, which misses 5.8 MHz at the bottom of
-948 to 1396 MHz and 20.3 MHz at the top. Their geometric centre is 1145.5 MHz against 1150.4
-MHz. At ss the band moves down to 896.1 to 1306.6 MHz and misses the top by 89.4 MHz, and at
-ff it moves up to 1015.3 to 1453.7 MHz and misses the bottom by 67.3 MHz. The stretch rows
-``band_low`` and ``band_high`` will therefore stay unmet at ss and ff. No corner lies wholly
-outside the band. The band and kvco benches of the tuning rows are not built yet, so these
-figures come from the study's start-up runs and not from the benches that sign the rows off.
 
 Attempts
 --------
@@ -204,7 +220,8 @@ be checked for the same failure.
 What is left
 ------------
 
-The band and kvco benches, which sign off the tuning rows, are the next step. The core has no
-layout, so every row is held on the schematic only, and the narrow-pair fault waits for the
-layout. The bank unit's Con/Coff and Q are not yet compared with the hand formula, because
-the bank cells are not built.
+The core has no layout, so every row is held on the schematic only, and the narrow-pair and
+open-band-gate faults wait for the layout. The Verilog-A model, and with it the
+``model_agreement`` row, is not built. The bank unit's Con/Coff and Q are not yet compared with
+the hand formula, because the bank cells are not built. The comparison of the LC estimate's
+capacitance with a device sum from the schematic run is not done.

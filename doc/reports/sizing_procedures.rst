@@ -23,7 +23,8 @@ by drain and gate, and their sums are averaged. ``-narrow 1`` writes a copy with
 and exactly a third of the width (40 and 80 um). A tail node below ground is refused, because no
 tail device could sink the current there. ``kvco`` reads C_branch as Im(Y)/w at 1 GHz for a MIM
 (``-mim_w``, ``-mim_l``, 30 by 30 um) in series with a pw2nd diode (``-area`` 900 um2, ``-perim``
-120 um) biased through 1 Mohm. It accepts vctrl from 0.1 V to VDD - 0.1 V. ``bank_tiling`` raises
+120 um) biased through 1 Mohm. It accepts vctrl from 0.1 V to VDD - 0.1 V, and with ``-floor`` it
+refuses a Kvco under the given MHz/V. ``bank_tiling`` raises
 each unit in turn to the largest Con that keeps every overlap at the margin at every corner, and
 repeats until no unit moves, because each unit's off-capacitance also shifts the sub-bands above
 it. It then refuses any step under 30 MHz plus the step margin. Con is common to all corners, so

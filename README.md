@@ -57,11 +57,20 @@ Device A has its drain on `outp` and its gate on `outn`, and device B the revers
 
 ## VCO core
 
-`signoff/vco.toml` holds vco_core's schematic to the start-up rows at tt, ss and ff and over 40 mismatch samples, with the coil model that `make` writes to `build/models/coil.spice` (`models/coil_model.tcl`, a symmetric 3-turn coil 410 um across with 25 um met5 and a met4 shunt). The sizing procedures in `sizing/` are described in doc/reports/sizing_procedures.rst, and the study that set the core in doc/reports/sizing.rst. To repeat the study's sweep of every sub-band and control point at tt, ss and ff, run
+`signoff/vco.toml` holds vco_core's schematic to the start-up, tuning and cross-check rows at tt, ss and ff, and to the start-up rows over 40 mismatch samples, with the coil model that `make` writes to `build/models/coil.spice` (`models/coil_model.tcl`, a symmetric 3-turn coil 410 um across with 25 um met5 and a met4 shunt). The sizing procedures in `sizing/` are described in doc/reports/sizing_procedures.rst, and the study that set the core in doc/reports/sizing.rst. To repeat the study's sweep of every sub-band and control point at tt, ss and ff, run
 
     tclsh sizing/study.tcl -jobs 2 -out build/study/base
 
 which takes about 8 CPU-minutes.
+
+| bench | runs | prints |
+|---|---|---|
+| `startup` | sub-band 4 at mid-control and at `vctrl_lo`, sub-band 0 at mid-control, 120 ns from the supply ramp | amplitude_v, settle_ns, idd_ma, tail_vds_v |
+| `startup_mc` | sub-band 4 at mid-control, 40 mismatch samples at tt | amplitude_v, settle_ns |
+| `band` | every sub-band at `vctrl_lo` and `vctrl_hi`, 50 ns from a preset coil current, with an .ac sweep at the operating point | range_pct, fmin_mhz, fmax_mhz, overlap_mhz, step_mhz, fft_error_pct, lc_error_pct |
+| `kvco` | every sub-band 0.1 V below and above mid-control | kvco_mhz_per_v |
+
+The post scripts measure the waveforms with `benches/envelope.tcl` (amplitude and settle time), `sizing/frequency.tcl` (rising zero crossings) and `benches/tuning.tcl` (FFT peak, LC estimate, drift check, band figures and Kvco). The simulated time of each bench is costed in doc/costs.rst.
 
 ## Layout check
 
