@@ -11,7 +11,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 COIL := -turns 3 -outer 410 -width 25 -spacing 2 -shunt 1
 MODELS := build/models/coil.spice
 
-.PHONY: all test unit signoff clean
+.PHONY: all test unit signoff crossings clean
 .DELETE_ON_ERROR:
 
 all: $(GDS) $(MODELS)
@@ -46,6 +46,10 @@ signoff: all
 	    case "$$verdict" in PASS|OPEN) ;; *) status=1 ;; esac; \
 	    [ $$code -eq 0 ] || status=1; \
 	done; exit $$status
+
+# Start-up in every sub-band at the crossings of the specification's ranges, outside CI
+crossings: $(MODELS)
+	tclsh sizing/study.tcl -corners "ss_cold ff_hot ss_low ff_high" -jobs $(or $(JOBS),2) -out build/study/crossings
 
 clean:
 	rm -rf build

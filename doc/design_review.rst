@@ -31,25 +31,25 @@ has a layout.
      - high
      - The core is sized at ss in sub-band 4 with the kit's high R and tc1 in the pi model. The VCO uses a coil of 3 whole turns, 400 to 450 um across and 25 to 30 um wide, a tail near 5 mA, an amplitude target of at least 0.7 V at ss and a start-up margin of 1.8 to 2.0 set from the settling row.
      - ``startup`` at ss in sub-band 4 at mid-control and at ``vctrl_lo``, and the sizing tests ``sizing-margin-spice`` and ``sizing-amplitude-spice`` against one ngspice point each
-     - closed on the schematic: ``startup`` at ss gives 0.867 V and 54.0 ns in sub-band 4 at ``vctrl_lo`` with the 3-turn, 410 um coil with the met4 shunt (doc/reports/sizing.rst)
+     - closed on the schematic: ``startup`` at ss gives 0.873 V and 53.0 ns in sub-band 4 at ``vctrl_lo`` with the 3-turn, 410 um coil with the met4 shunt (doc/reports/sizing.rst)
    * - DR2
      - A 0.7 pF varactor gives 13 MHz/V in sub-band 4 at tt and 11 MHz/V at ff. The 20 MHz/V floor needs a varactor minimum of about 45 % of the tank capacitance at 1396 MHz for any L, so the whole 948 to 1396 MHz band cannot be reached.
      - high
      - The varactor is sized for at least 24 MHz/V in sub-band 4 at ff with the coupling MIM included. Whole-band coverage stays a stretch row, and the sizing procedure reports the top of the band that is left. Coil loss, bank Con/Coff and switched varactor segments are studied and recorded.
      - ``kvco`` at ff, and the Kvco-floor check in the sizing procedure with tests on both sides of the floor
-     - closed on the schematic: ``kvco`` gives 27.42 MHz/V in sub-band 4 at ff, and ``sizing-kvco-floor`` accepts a floor 0.1 % under the procedure's Kvco and refuses one 0.1 % over it. The band left at tt is 949.70 to 1373.92 MHz (doc/reports/sizing.rst)
+     - closed on the schematic: ``kvco`` gives 27.48 MHz/V in sub-band 4 at ff, and ``sizing-kvco-floor`` accepts a floor 0.1 % under the procedure's Kvco and refuses one 0.1 % over it. The band left at tt is 953.01 to 1377.28 MHz (doc/reports/sizing.rst)
    * - DR3
      - With a margin of 2.5 at ss, a pair cut to a third still has a margin of 1.4 to 1.6. It settles in 45 to 60 ns at full amplitude, so the narrow-pair fault is caught only by a weaker design.
      - high
      - The margin is set from the settling row and the Monte Carlo spread, never from the fault. One fault entry is written against settling, and it stays a listed miss if the final margin is above about 2.1.
      - ``narrow_pair`` fault entry, and a sizing test that prints the margin at W/3 at ss
-     - closed on the schematic for the margin: 1.56 at ss in sub-band 4 at ``vctrl_lo``, chosen from ``startup`` (54.0 ns at ss) and ``startup_mc`` (23.1 to 29.1 ns over 40 samples), with 0.65 for the W/3 pair at the 3 mA it can carry. The fault entry waits for the core's layout.
+     - closed on the schematic for the margin: 1.57 at ss in sub-band 4 at ``vctrl_lo``, chosen from ``startup`` (53.0 ns at ss) and ``startup_mc`` (22.9 to 28.9 ns over 40 samples), with 0.66 for the W/3 pair at the 3 mA it can carry. The fault entry waits for the core's layout.
    * - DR4
      - An open gate on the largest bank unit turns sub-band 4 into a copy of sub-band 3. fmin rises to 1012 to 1026 MHz and the range stays at 31.9 to 32.5 % with no overlap broken, so the fault fails no row.
      - high
      - ``band_step`` (each sub-band at least 30 MHz below the one above, at the top of the control range) joins the tuning-range rows. The fault opens unit 1's gate instead, with one entry against ``band_step`` and one against ``band_overlap`` that is a listed miss where the overlap margin hides it. The patched run must complete.
      - ``open_band_gate`` fault entries
-     - open: bank and band bench not built
+     - open: the band bench holds band_step and band_overlap on the schematic, and the fault entries wait for the core's layout
    * - DR5
      - A coil that is mirror-symmetric about its ports can hold only whole turns, yet the plan drew the referenced 3.5-turn coil in that style.
      - high
@@ -67,13 +67,13 @@ has a layout.
      - medium
      - C is taken as Im(Y)/w across outp and outn from an .ac run at the operating point, with the spiral model's branch removed. No figure reads a device by name.
      - ``lc_error_pct`` on the band bench at each corner, and one point against the device sum from the schematic run
-     - open in part: ``lc_error_pct`` reads C from Im(Y)/w with the coil's series branch (``coil_branch``) measured alone and taken out, and gives 0.66 to 2.63 % on the schematic at every corner. The comparison with the device sum is not done yet
+     - closed on the schematic: ``lc_error_pct`` reads C from Im(Y)/w with the coil's series branch (``coil_branch``) measured alone and taken out, and gives at most 2.54 % at every corner. ``lc-sum-tt`` sums the devices of the schematic's operating point at tt in sub-band 4 at ``vctrl_lo`` (6203.7 fF) and finds Im(Y)/w within 0.01 % of it
    * - DR8
      - The first bench plan needs at least 79 CPU-minutes at 20 s per tune run before DRC, LVS, extraction and faults, which is more than 60 minutes on 2 cores. A reduced ss start-up deck with the kick at t = 0 also stalled at 11.5 ps after 60 s.
      - high
      - Tune is split into ``band`` (vctrl low and high) and ``kvco`` (mid plus and minus 0.1 V), both started from an .ic. Start-up ends near 120 ns with a 100 ps kick at the end of the ramp. A post script checks the model, Monte Carlo runs in sub-band 4 only and stays out of the schematic check, and the costed table of runs is kept under 45 minutes on 2 cores.
      - the time of each signoff run in the CI log, and the costed table of runs
-     - open: doc/costs.rst times ``startup`` (15.7 to 25.5 s a run) and ``startup_mc`` (5.1 s a sample) on the schematic, 265 CPU seconds in all; ``band`` and ``kvco`` are not built
+     - closed on the schematic: doc/costs.rst times every bench of ``signoff/vco.toml`` (startup 15.0 to 18.0 s a run, startup_mc 5.5 s a sample, band 23.0 to 24.9 s, kvco 22.5 to 27.4 s), 416 CPU seconds in all or about 3.5 minutes on 2 cores. The runs on the extracted core are not timed yet
    * - R2-1
      - The coil model has no current-crowding term and R is compared only at DC. For the met4-shunted 28 um coil with 2 um gaps at ss the model gives 4 ohm and Q 7.4 at 948 MHz, but crowding (1 + 0.1 (f/fcrit)^2 with fcrit near 355 MHz, a factor of 1.7) gives 5.3 ohm and Q 5.6, so a simulated 0.7 V is about 0.53 V on silicon.
      - high
@@ -85,16 +85,16 @@ has a layout.
      - high
      - Startup also runs in sub-band 4 at ``vctrl_lo`` at every corner, and the amplitude and settling rows are held on the worst run.
      - ``startup`` in sub-band 4 at ``vctrl_lo`` at tt, ss and ff
-     - closed on the schematic: the run at ``vctrl_lo`` is the worst for amplitude and settling at every corner (0.867 V and 54.0 ns at ss against 0.978 V and 47.5 ns at mid-control)
+     - closed on the schematic: the run at ``vctrl_lo`` is the worst for amplitude and settling at every corner (0.873 V and 53.0 ns at ss against 0.985 V and 46.9 ns at mid-control)
    * - R2-3
      - The varactor's inner nodes are biased through resistors behind the MIM and settle in about 120 ns (about 12 pF with 10 kohm), while a run lasts 30 ns. At ff in sub-band 4 with a 1.6 V peak preset, the junctions start about 0.6 V off bias, so Kvco reads about 10 % high (a true 19 MHz/V prints 21) and the overlap is wrong. The FFT check agrees because it reads the same waveform.
      - medium
      - The band and kvco transients preset the swing as coil current, with outp equal to outn and the varactor inner nodes at their DC bias. A run whose frequency or amplitude still drifts between an early and a late window fails.
      - the drift check between an early and a late window in ``band`` and ``kvco``
-     - closed on the schematic: both benches preset 40 mA in the coil with outp equal to outn and the inner nodes at DC, and fail a run whose halves of 20 to 50 ns differ by more than 0.3 % in frequency or 3 % in amplitude (``band-post-drift``, ``tuning-drift-*``). The residual error is 0.12 % at ss in sub-band 4 at ``vctrl_lo`` against a 150 ns run
+     - closed on the schematic: both benches preset 40 mA in the coil with outp equal to outn and the inner nodes at DC, and fail a run whose halves of 20 to 50 ns differ by more than 0.3 % in frequency or 3 % in amplitude (``band-post-drift``, ``tuning-drift-*``). The residual error is 0.13 % at ss in sub-band 4 at ``vctrl_lo`` against a 150 ns run
    * - R2-4
      - The supply ramps from 0 V while the 50 uA into ibias is constant, so the initial operating point has the mirror gate at about 1.1 V before the supply exists. On silicon a 5 pF filter on that gate takes 5 pF x 1.1 V / 50 uA = 110 ns to charge, which misses the specification's 100 ns while the bench prints 30 to 40 ns.
      - high
      - The reference current ramps from 0 to 50 uA with the supply in startup and startup_mc, and the mirror gate starts at 0 V.
      - ``settle_ns`` from ``startup`` and ``startup_mc`` with the ramped reference
-     - closed on the schematic: with the ramped reference the first core, whose 8/1 um tail unit gave a 100 x 8 x 1 um gate, did not reach its amplitude by 120 ns at ss, because the reference charged the mirror gate until about 60 ns. The tail unit is now 4/0.5 um, and the mirror gate settles in about 20 ns
+     - closed on the schematic: the case held. With the ramped reference and the first tail unit of 8/1 um (800 um2 of tail gate), sub-band 4 at ss had not settled after 120 ns at three of its four control points in the sizing study. The tail unit is now 4/0.5 um with the same W/L, and sub-band 4 settles in 53.0 ns or less at ss

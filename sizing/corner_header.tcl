@@ -5,6 +5,10 @@ namespace eval sizing {
         tt {fet tt passive nom rescap res_typical__cap_typical temp 27 vdd 3.3}
         ss {fet ss passive high rescap res_high__cap_high temp 85 vdd 3.0}
         ff {fet ff passive low rescap res_low__cap_low temp -40 vdd 3.6}
+        ss_cold {fet ss passive high rescap res_high__cap_high temp -40 vdd 3.0}
+        ff_hot {fet ff passive low rescap res_low__cap_low temp 85 vdd 3.0}
+        ss_low {fet ss passive low rescap res_low__cap_low temp 85 vdd 3.0}
+        ff_high {fet ff passive high rescap res_high__cap_high temp -40 vdd 3.6}
     }
 }
 

@@ -12,7 +12,8 @@ proc refuse {message} {
 
 # Read the options
 set options [dict create -core cells/vco_core.spice -coil {-turns 3 -outer 410 -width 25 -spacing 2 -shunt 1} \
-    -map {} -extra {} -corners {tt ss ff} -jobs 2 -out build/study/base -stop 120]
+    -map {} -extra {} -corners {tt ss ff} -jobs 2 -out build/study/base -stop 120 \
+    -options {}]
 if {[llength $argv] % 2} { refuse "options come in pairs: [join [dict keys $options] {, }]" }
 foreach {key value} $argv {
     if {![dict exists $options $key]} { refuse "unknown option '$key' (known: [join [dict keys $options] {, }])" }
@@ -57,7 +58,7 @@ set runs {}
 foreach corner ${-corners} {
     if {[catch {sizing::corner_header $corner} header]} { refuse $header }
     set vdd [sizing::corner_value $corner vdd]
-    set mid [dict get {tt 1.65 ss 1.5 ff 1.8} $corner]
+    set mid [expr {$vdd / 2.0}]
     set controls [dict create lo 0.3 mm [expr {$mid - 0.1}] mp [expr {$mid + 0.1}] hi [expr {$vdd - 0.3}]]
     for {set band 0} {$band <= 4} {incr band} {
         set bits {}
@@ -73,7 +74,7 @@ foreach corner ${-corners} {
                 "Von on 0 PWL(0 0 {ramp} {vdd})" "Vc vc 0 [dict get $controls $point]" \
                 "Clp outp 0 {cload}" "Cln outn 0 {cload}" \
                 "Ik outp outn PULSE(0 {kick / 100p} {ramp} 1p 1p 100p 1)" \
-                ".options method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5" \
+                [expr {${-options} eq "" ? "" : ".options ${-options}"}] \
                 .control "set num_threads=1" "tran 20p ${-stop}n" "let vd = v(outp) - v(outn)" \
                 "wrdata wave.txt vd" "meas tran idd avg i(vdd) from=[expr {${-stop} - 20}]n to=${-stop}n" \
                 .endc .end] \n]

@@ -91,9 +91,10 @@ proc sizing_kit_header {process passive temp vdd} {
     return "[join [list {*}$lines ".temp $temp" ".param vdd=$vdd"] \n]\n"
 }
 
-foreach {corner passive temp vdd} {tt nom 27 3.3 ss high 85 3.0 ff low -40 3.6} {
-    test sizing-header-kit-$corner "the $corner header is the kit's $corner section with $passive passives" -body {
-        string equal [sizing::corner_header $corner] [sizing_kit_header $corner $passive $temp $vdd]
+foreach {corner fet passive temp vdd} {tt tt nom 27 3.3 ss ss high 85 3.0 ff ff low -40 3.6
+        ss_cold ss high -40 3.0 ff_hot ff low 85 3.0 ss_low ss low 85 3.0 ff_high ff high -40 3.6} {
+    test sizing-header-kit-$corner "the $corner header is the kit's $fet section with $passive passives" -body {
+        string equal [sizing::corner_header $corner] [sizing_kit_header $fet $passive $temp $vdd]
     } -result 1
 }
 
