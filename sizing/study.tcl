@@ -4,6 +4,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 foreach part {corner_header frequency} {
     source [file join $root sizing $part.tcl]
 }
+source [file join $root benches tuning.tcl]
 
 proc refuse {message} {
     puts stderr "study: $message"
@@ -140,27 +141,39 @@ foreach run $runs {
         [shown [dict get $row settle] %5.1f] [shown [dict get $row idd] %5.3f]]
 }
 
-# Sum up each corner
+# Sum up each corner with the band bench's own figures
 proc frequency {corner band point} {
     return [dict get $::table $corner $band $point f]
 }
-proc difference {first second} {
-    if {$first eq "" || $second eq ""} { return {} }
-    return [expr {$first - $second}]
-}
 foreach corner ${-corners} {
-    set fmin [frequency $corner 4 lo]
-    set fmax [frequency $corner 0 hi]
-    set overlaps {}
-    set steps {}
-    set slopes {}
-    for {set band 0} {$band < 4} {incr band} {
-        lappend overlaps [difference [frequency $corner [expr {$band + 1}] hi] [frequency $corner $band lo]]
-        lappend steps [difference [frequency $corner $band hi] [frequency $corner [expr {$band + 1}] hi]]
-    }
+    set bands [dict create]
+    set missing 0
     for {set band 0} {$band <= 4} {incr band} {
-        set slope [difference [frequency $corner $band mp] [frequency $corner $band mm]]
-        lappend slopes [expr {$slope eq "" ? "-" : [format %.1f [expr {$slope / 0.2}]]}]
+        foreach end {lo hi} {
+            set f [frequency $corner $band $end]
+            if {$f eq ""} { incr missing; continue }
+            dict set bands $band $end [expr {$f * 1e6}]
+        }
+    }
+    if {$missing} {
+        puts "$corner: no band figures, $missing of the ten band edges not measured"
+    } elseif {[catch {tuning::band_figures $bands} figures]} {
+        puts "$corner: no band figures, $figures"
+    } else {
+        puts [format "%s: band %.1f to %.1f MHz, range %.1f %%, least overlap %.1f MHz, least step %.1f MHz" \
+            $corner [dict get $figures fmin_mhz] [dict get $figures fmax_mhz] [dict get $figures range_pct] \
+            [dict get $figures least_overlap_mhz] [dict get $figures least_step_mhz]]
+    }
+
+    set slopes {}
+    for {set band 0} {$band <= 4} {incr band} {
+        set below [frequency $corner $band mm]
+        set above [frequency $corner $band mp]
+        if {$below eq "" || $above eq ""} {
+            lappend slopes -
+        } else {
+            lappend slopes [format %.1f [tuning::kvco [expr {$below * 1e6}] [expr {$above * 1e6}] 0.2]]
+        }
     }
     set amplitudes {}
     set settles {}
@@ -174,11 +187,6 @@ foreach corner ${-corners} {
     dict for {band row} [dict get $table $corner] {
         dict for {point values} $row { lappend currents [dict get $values idd] }
     }
-    set range {}
-    if {$fmin ne "" && $fmax ne ""} { set range [expr {200.0 * ($fmax - $fmin) / ($fmax + $fmin)}] }
-    puts [format "%s: band %s to %s MHz, range %s %%, least overlap %s MHz, least step %s MHz" \
-        $corner [shown $fmin %.1f] [shown $fmax %.1f] [shown $range %.1f] \
-        [extreme min $overlaps %.1f] [extreme min $steps %.1f]]
     puts [format "%s: kvco %s MHz/V (sub-bands 0 to 4), sub-band 4 at vctrl_lo %s V and %s ns" \
         $corner [join $slopes {, }] [shown [dict get $table $corner 4 lo amplitude] %.3f] \
         [shown [dict get $table $corner 4 lo settle] %.1f]]
