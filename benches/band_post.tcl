@@ -2,17 +2,10 @@
 
 source [file join [file dirname [file normalize [info script]]] tuning.tcl]
 
-namespace eval band {
-    # windows of the 50 ns transient: drift and FFT from 20 ns, crossings from 25 ns
-    variable settled 20e-9
-    variable counted 25e-9
-    variable stop 50e-9
-    variable number {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$}
-}
+namespace eval band {}
 
 # Reads the ac file of one point: frequency with Re(Y), Im(Y), Re(Zb) and Im(Zb)
 proc band::read_ac {path} {
-    variable number
     if {![file isfile $path]} {
         error "band: no admittance file $path"
     }
@@ -31,7 +24,7 @@ proc band::read_ac {path} {
             error "band: $path line $line_number has [llength $fields] columns, not 8"
         }
         foreach field $fields {
-            if {![regexp $number $field]} {
+            if {![regexp $envelope::number $field]} {
                 error "band: $path line $line_number holds '$field', which is not a number"
             }
         }
@@ -51,13 +44,8 @@ proc band::read_ac {path} {
 
 # Measures one point's frequency three ways, refusing a swing that still drifts
 proc band::measure_point {folder point} {
-    variable settled
-    variable counted
-    variable stop
-    set wave [envelope::read_wave [file join $folder wave_$point]]
-    set zero [sizing::crossing_frequency {*}$wave $counted 20]
-    tuning::drift {*}$wave $settled $stop
-    set fft [tuning::fft_frequency {*}$wave $settled $stop]
+    lassign [tuning::settled_point $folder $point] times values zero
+    set fft [tuning::fft_frequency $times $values $tuning::settled $tuning::stop]
     set lc [dict get [tuning::lc_frequency {*}[read_ac [file join $folder ac_$point]] $zero] f_hz]
     return [dict create zero $zero fft $fft lc $lc]
 }

@@ -13,9 +13,7 @@ proc kvco_main {} {
     for {set band 0} {$band < 5} {incr band} {
         set pair {}
         foreach point [list [expr {2 * $band}] [expr {2 * $band + 1}]] {
-            set wave [envelope::read_wave [file join $folder wave_$point]]
-            tuning::drift {*}$wave 20e-9 50e-9
-            lappend pair [sizing::crossing_frequency {*}$wave 25e-9 20]
+            lappend pair [lindex [tuning::settled_point $folder $point] 2]
         }
         lappend slopes [tuning::kvco {*}$pair 0.2]
         puts [format "sub-band %d: %.2f and %.2f MHz 0.1 V below and above mid-control" $band \

@@ -2,6 +2,11 @@
 
 namespace eval tuning {
     variable least_samples 16
+
+    # windows of the 50 ns band and kvco transients: drift and FFT from 20 ns, crossings from 25 ns
+    variable settled 20e-9
+    variable counted 25e-9
+    variable stop 50e-9
 }
 if {[info commands envelope::read_wave] eq ""} {
     source [file join [file dirname [info script]] envelope.tcl]
@@ -388,4 +393,15 @@ proc tuning::drift {times values from to {tolerance_f 0.003} {tolerance_a 0.03}}
             $result(early,a) $result(late,a) [expr {100.0 * $a_change}] [expr {100.0 * $tolerance_a}]]
     }
     return [dict create f_early $result(early,f) f_late $result(late,f) a_early $result(early,a) a_late $result(late,a)]
+}
+
+# Reads wave_POINT of a band or kvco run, refuses a swing that still drifts,
+# and returns {times values frequency} with the frequency from the crossings
+proc tuning::settled_point {folder point} {
+    variable settled
+    variable counted
+    variable stop
+    set wave [envelope::read_wave [file join $folder wave_$point]]
+    drift {*}$wave $settled $stop
+    return [list {*}$wave [sizing::crossing_frequency {*}$wave $counted 20]]
 }
