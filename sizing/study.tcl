@@ -40,8 +40,8 @@ set handle [open $core_path r]
 set core [read $handle]
 close $handle
 foreach {from to} ${-map} {
-    set count [regsub -all -- [string map {. \\. ( \\( ) \\) \{ \\\{ \} \\\}} $from] $core [string map {\\ \\\\ & \\&} $to] core]
-    if {$count == 0} { refuse "-map text '$from' is not in ${-core}" }
+    if {[string first $from $core] < 0} { refuse "-map text '$from' is not in ${-core}" }
+    set core [string map [list $from $to] $core]
 }
 set core [regsub -all -line {^\.include\s+(\S+)} $core ".include [file dirname $core_path]/\\1"]
 if {${-extra} ne ""} {
