@@ -1,8 +1,6 @@
 # Pair schematic writer
 
-# Types out the schematic of a cross-coupled pair cell with the given fingers per
-# device, in the finger style of pair_n and pair_p.
-# Usage: tclsh cells/pair_netlist.tcl NAME n|p FINGERS
+# Check the arguments
 if {[llength $argv] != 3} {
     puts stderr "usage: tclsh cells/pair_netlist.tcl NAME n|p FINGERS"
     exit 1

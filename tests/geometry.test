@@ -6,6 +6,7 @@ source [file join [file dirname [info script]] helpers.tcl]
 foreach part {gds_read polygon_rects ext_read rects enclosure netlist_devices} {
     source [file join $::project checks layout $part.tcl]
 }
+source [file join $::project tests cases layout_gds.tcl]
 
 test real-milli {GDSII real 0.001, the usual user unit} -body {
     format %.6g [layout::gds_real [binary format H* 3E4189374BC6A7EF]]
@@ -63,6 +64,32 @@ test groups-chain {a chain of touching rectangles is one group, a far one anothe
     lsort [lmap group [layout::groups {{0 0 5 5} {20 0 25 5} {5 0 9 5} {9 0 12 5}}] {llength $group}]
 } -result {1 3}
 
+test clip-parts {a tap clipped to two implant pieces keeps only what they cover} -body {
+    layout::clip {{0 0 100 10}} {{-5 -5 30 20} {60 5 80 20}}
+} -result {{0 0 30 10} {60 5 80 10}}
+
+test clip-none {a tap under no implant has no part left} -body {
+    layout::clip {{0 0 100 10}} {{0 20 100 30}}
+} -result {}
+
+test subtract-slot {a slot across a strip leaves its two ends} -body {
+    layout::subtract {{0 0 100 10}} {{40 -5 50 20}}
+} -result {{0 0 40 10} {50 0 100 10}}
+
+test subtract-notch {a notch into one edge leaves the strip in one piece} -body {
+    llength [layout::groups [layout::subtract {{0 0 100 10}} {{40 5 50 20}}]]
+} -result 1
+
+test subtract-order {two overlapping holes cut the same area in either order} -body {
+    set holes {{10 -5 30 20} {20 -5 40 20}}
+    list [layout::subtract {{0 0 100 10}} $holes] [layout::subtract {{0 0 100 10}} [lreverse $holes]]
+} -result {{{0 0 10 10} {40 0 100 10}} {{0 0 10 10} {40 0 100 10}}}
+
+test subtract-frame {a box pulled 1 inside a ring leaves a one-piece frame} -body {
+    set frame [layout::subtract {{0 0 30 5} {0 25 30 30} {0 0 5 30} {25 0 30 30}} {{1 1 29 29}}]
+    llength [layout::groups $frame]
+} -result 1
+
 proc write_file {name text} {
     set path [file join $::scratch $name]
     set handle [open $path w]
@@ -96,5 +123,51 @@ test netlist-count {transistors of one subcircuit are counted, continuation line
 test netlist-no-cell {a netlist without the cell is refused} -body {
     layout::netlist_devices [write_file other.spice ".subckt b x\n.ends\n"] a
 } -returnCodes error -match glob -result {*no subcircuit a*}
+
+test ext-equiv {names that an equiv record joins are one net} -body {
+    set path [write_file equiv.ext "equiv \"s\" \"da\"\nequiv \"tail\" \"s\"\ndevice msubckt m 74 0 75 1 \"vss\" \"s\" 200 0 \"da\" 3 0 \"tail\" 3 0\n"]
+    set device [lindex [layout::ext_read $path] 0]
+    list [dict get $device gate] [dict get $device diffusion]
+} -result {da {da da}}
+
+test ext-equiv-garbled {an equiv record with one name is refused} -body {
+    layout::ext_read [write_file equiv_bad.ext "equiv \"s\"\n"]
+} -returnCodes error -match glob -result {*not an equiv record*}
+
+# One-cell libraries in 1 nm units
+proc write_library {name elements} {
+    set path [file join $::scratch $name.gds]
+    layout_gds::write $path [layout_gds::library top $elements]
+    return $path
+}
+
+test gds-boundary-box {a boundary and a box are read, a text is passed over} -body {
+    layout::gds_read [write_library shapes [list [layout_gds::boundary 65 44 {0 0 410 2000}] \
+        [layout_gds::box 67 0 {-10 -20 30 40}] [layout_gds::label 67 vss {5 5}]]] top
+} -result {65/44 {{0 0 410 2000}} 67/0 {{-10 -20 30 40}}}
+
+test gds-path {a path is refused, not dropped} -body {
+    layout::gds_read [write_library path [list [layout_gds::boundary 65 44 {0 0 410 2000}] \
+        [layout_gds::path 65 44 410 {205 2000 205 4000}]]] top
+} -returnCodes error -match glob -result {*holds a PATH element*}
+
+test gds-node {a node is refused} -body {
+    layout::gds_read [write_library node [list [layout_gds::node 65 0 {0 0 10 10}]]] top
+} -returnCodes error -match glob -result {*holds a NODE element*}
+
+test gds-path-elsewhere {a path in another cell than the one read is no fault} -body {
+    set data [layout_gds::library top [list [layout_gds::boundary 65 44 {0 0 410 2000}]]]
+    set other [layout_gds::record 5 2 [binary format S* {2026 1 1 0 0 0 2026 1 1 0 0 0}]][layout_gds::text 6 other][layout_gds::path 65 44 410 {0 0 0 100}][layout_gds::record 7 0]
+    set path [file join $::scratch elsewhere.gds]
+    layout_gds::write $path [string range $data 0 end-4]$other[layout_gds::record 4 0]
+    layout::gds_read $path top
+} -result {65/44 {{0 0 410 2000}}}
+
+test gds-unknown-record {a record of a type past the GDSII table is refused} -body {
+    set data [layout_gds::library top [list [layout_gds::boundary 65 44 {0 0 410 2000}]]]
+    set path [file join $::scratch unknown.gds]
+    layout_gds::write $path [string range $data 0 end-8][layout_gds::record 90 0][string range $data end-7 end]
+    layout::gds_read $path top
+} -returnCodes error -match glob -result {*unknown type 90*}
 
 cleanupTests

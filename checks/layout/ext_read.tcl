@@ -1,7 +1,8 @@
 # Magic .ext device reader
 
 # Returns one dict a device: model, x y (a point inside its gate, in Magic
-# units), gate net and diffusion nets.
+# units), gate net and diffusion nets. Names joined by an equiv record are one
+# net, under the first of them in sort order.
 proc layout::ext_read {path} {
     if {![file isfile $path]} {
         error "layout: no extraction file $path"
@@ -9,6 +10,19 @@ proc layout::ext_read {path} {
     set handle [open $path r]
     set lines [split [read $handle] "\n"]
     close $handle
+
+    # Join the names that Magic gives one node
+    set root [dict create]
+    set number 0
+    foreach line $lines {
+        incr number
+        if {![string match "equiv *" $line]} { continue }
+        if {![string is list $line] || [llength $line] != 3} {
+            error "layout: $path line $number is not an equiv record"
+        }
+        set pair [lsort [lmap name [lrange $line 1 2] {net_root $root $name}]]
+        if {[lindex $pair 0] ne [lindex $pair 1]} { dict set root [lindex $pair 1] [lindex $pair 0] }
+    }
 
     set devices {}
     set number 0
@@ -37,10 +51,15 @@ proc layout::ext_read {path} {
             error "layout: $path line $number has [llength $terminals] terminal fields, not a gate and two diffusions"
         }
         set nets {}
-        foreach {node length attributes} $terminals { lappend nets $node }
+        foreach {node length attributes} $terminals { lappend nets [net_root $root $node] }
         lappend devices [dict create model $model \
             x [expr {($x0 + $x1) / 2.0}] y [expr {($y0 + $y1) / 2.0}] \
             gate [lindex $nets 0] diffusion [lrange $nets 1 end]]
     }
     return $devices
+}
+
+proc layout::net_root {root name} {
+    while {[dict exists $root $name]} { set name [dict get $root $name] }
+    return $name
 }

@@ -17,7 +17,9 @@ proc layout::gds_real {bytes} {
 }
 
 # Returns a dict of "layer/datatype" to a list of rectangles {x0 y0 x1 y1} in
-# nm, from the boundaries and boxes of one flat cell.
+# nm, from the boundaries and boxes of one flat cell. Any other element that
+# carries geometry (a path, a node or an instance) is refused, because
+# skipping it would hide a shape from the ring test.
 proc layout::gds_read {path cell} {
     if {![file isfile $path]} {
         error "layout: no layout file $path"
@@ -57,6 +59,12 @@ proc layout::gds_read {path cell} {
             8 - 45 {
                 if {$current eq $cell} { set element [dict create kind shape] }
             }
+            9 - 21 {
+                if {$current eq $cell} {
+                    set name [expr {$type == 9 ? "PATH" : "NODE"}]
+                    error "layout: $cell in $path holds a $name element at byte [expr {$offset - $length}]; the check reads only boundaries and boxes"
+                }
+            }
             10 - 11 {
                 if {$current eq $cell} {
                     error "layout: $cell in $path holds cell instances; the check reads flat cells"
@@ -82,6 +90,11 @@ proc layout::gds_read {path cell} {
                     }
                 }
                 set element ""
+            }
+            default {
+                if {$type > 59} {
+                    error "layout: $path has a record of unknown type $type at byte [expr {$offset - $length}]"
+                }
             }
         }
     }

@@ -9,11 +9,26 @@ proc layout::pair_figures {shapes devices nm_per_unit} {
         }
     }
 
+    # Number the rows, one for each piece of diffusion
+    set diffusion [dict get $shapes 65/20]
+    set row_of [lrepeat [llength $diffusion] 0]
+    set row 0
+    foreach members [groups $diffusion] {
+        foreach index $members { lset row_of $index $row }
+        incr row
+    }
+
     # Gate regions from poly over diffusion
     set pieces {}
+    set piece_row {}
     foreach poly [dict get $shapes 66/20] {
-        foreach diff [dict get $shapes 65/20] {
-            if {[overlaps $poly $diff]} { lappend pieces [intersect $poly $diff] }
+        set index 0
+        foreach diff $diffusion {
+            if {[overlaps $poly $diff]} {
+                lappend pieces [intersect $poly $diff]
+                lappend piece_row [lindex $row_of $index]
+            }
+            incr index
         }
     }
     set regions {}
@@ -30,7 +45,8 @@ proc layout::pair_figures {shapes devices nm_per_unit} {
             set sy [expr {$sy + $part * ($y0 + $y1) / 2.0}]
             lappend rects [lindex $pieces $index]
         }
-        lappend regions [dict create rects $rects area $area x [expr {$sx / $area}] y [expr {$sy / $area}]]
+        lappend regions [dict create rects $rects area $area x [expr {$sx / $area}] y [expr {$sy / $area}] \
+            row [lindex $piece_row [lindex $members 0]]]
     }
 
     # Each extracted device on its gate region
@@ -51,16 +67,42 @@ proc layout::pair_figures {shapes devices nm_per_unit} {
             error "layout: device at ($px, $py) nm has no gate region under it"
         }
         set region [lindex $regions $match]
-        set tied [expr {[dict get $device gate] in [dict get $device diffusion]}]
-        lappend fingers [dict create gate [dict get $device gate] tied $tied diffusion [dict get $device diffusion] \
-            x [dict get $region x] y [dict get $region y] area [dict get $region area]]
+        lappend fingers [dict create gate [dict get $device gate] diffusion [dict get $device diffusion] \
+            x [dict get $region x] y [dict get $region y] area [dict get $region area] row [dict get $region row] end 0]
     }
     if {[llength $fingers] != [llength $regions]} {
         error "layout: [llength $regions] gate regions but [llength $fingers] extracted devices"
     }
 
+    # Mark the two end fingers of every row
+    set rows [dict create]
+    set index 0
+    foreach finger $fingers {
+        dict lappend rows [dict get $finger row] [list [dict get $finger x] $index]
+        incr index
+    }
+    set ends {}
+    dict for {row members} $rows {
+        set members [lsort -real -index 0 $members]
+        foreach member [list [lindex $members 0] [lindex $members end]] {
+            set index [lindex $member 1]
+            lset fingers $index [dict replace [lindex $fingers $index] end 1]
+            lappend ends $index
+        }
+    }
+
+    # An end finger with its gate on one of its own diffusions is tied and
+    # belongs to no device. Fingers inside a row always count as active, so
+    # that a short from the source to a drain cannot turn them into dummies.
+    set marked {}
+    foreach finger $fingers {
+        set tied [expr {[dict get $finger end] && [dict get $finger gate] in [dict get $finger diffusion]}]
+        lappend marked [dict replace $finger tied $tied]
+    }
+    set fingers $marked
+
     # The source is the one diffusion net that every active finger shares; a
-    # dummy has its gate on it, and a finger with its gate on a drain is neither
+    # tied end finger with its gate on it is a dummy, one on a drain is neither
     set shared ""
     foreach finger $fingers {
         if {[dict get $finger tied]} { continue }
@@ -73,8 +115,7 @@ proc layout::pair_figures {shapes devices nm_per_unit} {
     set source [lindex $shared 0]
     set marked {}
     foreach finger $fingers {
-        dict set finger dummy [expr {[dict get $finger tied] && [dict get $finger gate] eq $source}]
-        lappend marked $finger
+        lappend marked [dict replace $finger dummy [expr {[dict get $finger tied] && [dict get $finger gate] eq $source}]]
     }
     set fingers $marked
 
@@ -100,15 +141,9 @@ proc layout::pair_figures {shapes devices nm_per_unit} {
     set offset [expr {hypot($ax - $bx, $ay - $by)}]
 
     # Row ends without a dummy
-    set rows [dict create]
-    foreach finger $fingers {
-        dict lappend rows [expr {round([dict get $finger y])}] $finger
-    }
     set missing 0
-    dict for {row members} $rows {
-        set members [lsort -command {apply {{a b} {expr {[dict get $a x] < [dict get $b x] ? -1 : [dict get $a x] > [dict get $b x]}}}} $members]
-        if {![dict get [lindex $members 0] dummy]} { incr missing }
-        if {![dict get [lindex $members end] dummy]} { incr missing }
+    foreach index $ends {
+        if {![dict get [lindex $fingers $index] dummy]} { incr missing }
     }
     return [dict create offset_nm $offset missing_dummies $missing devices [dict keys $sums] fingers [llength $fingers]]
 }

@@ -54,3 +54,40 @@ proc layout::groups {rects} {
     }
     return [dict values $members]
 }
+
+# Parts of rectangles that lie inside any of the areas
+proc layout::clip {rects areas} {
+    set parts {}
+    foreach rect $rects {
+        foreach area $areas {
+            if {[overlaps $rect $area]} { lappend parts [intersect $rect $area] }
+        }
+    }
+    return $parts
+}
+
+# Parts of rectangles that lie outside every hole
+proc layout::subtract {rects holes} {
+    set parts $rects
+    foreach hole $holes {
+        lassign $hole h0 g0 h1 g1
+        set next {}
+        foreach rect $parts {
+            if {![overlaps $rect $hole]} {
+                lappend next $rect
+                continue
+            }
+            lassign $rect x0 y0 x1 y1
+
+            # Keep the slabs below and above the hole, then left and right of it
+            if {$y0 < $g0} { lappend next [list $x0 $y0 $x1 $g0] }
+            if {$g1 < $y1} { lappend next [list $x0 $g1 $x1 $y1] }
+            set b0 [expr {max($y0, $g0)}]
+            set b1 [expr {min($y1, $g1)}]
+            if {$x0 < $h0} { lappend next [list $x0 $b0 $h0 $b1] }
+            if {$h1 < $x1} { lappend next [list $h1 $b0 $x1 $b1] }
+        }
+        set parts $next
+    }
+    return $parts
+}

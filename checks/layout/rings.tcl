@@ -13,26 +13,29 @@ proc layout::ring_gaps {shapes kind} {
         n { set implant 93/44 }
         default { error "layout: unknown ring kind '$kind'" }
     }
-    set inner [expr {[dict exists $shapes 65/20] ? [dict get $shapes 65/20] : {}}]
+    set inner [layer $shapes 65/20]
     if {[llength $inner] == 0} {
         error "layout: no device diffusion inside the ring"
     }
-    set implants [expr {[dict exists $shapes $implant] ? [dict get $shapes $implant] : {}}]
-    set taps {}
-    foreach rect [expr {[dict exists $shapes 65/44] ? [dict get $shapes 65/44] : {}}] {
-        foreach area $implants {
-            if {[overlaps $rect $area]} { lappend taps $rect; break }
-        }
+
+    # Cut the tap to its implant, then to the well side it ties
+    set wells [layer $shapes 64/20]
+    set implanted [clip [layer $shapes 65/44] [layer $shapes $implant]]
+    if {$kind eq "n"} {
+        set taps [clip $implanted $wells]
+    } else {
+        set taps [subtract $implanted $wells]
     }
 
+    # Close each ring layer over the cut tap
     set gaps 0
     set detail {}
     foreach {name key} {tap 65/44 licon 66/44 li 67/20 met1 68/20} {
         set rects {}
         if {$name eq "tap"} {
             set rects $taps
-        } elseif {[dict exists $shapes $key]} {
-            foreach rect [dict get $shapes $key] {
+        } else {
+            foreach rect [layer $shapes $key] {
                 foreach tap $taps {
                     if {[overlaps $rect $tap]} {
                         lappend rects [expr {$name eq "licon" ? [grow $rect $licon_bridge] : $rect}]
@@ -46,5 +49,16 @@ proc layout::ring_gaps {shapes kind} {
         incr gaps $count
         lappend detail $name $count
     }
+
+    # Count each piece of N+ ring that sticks out of the N-well
+    if {$kind eq "n"} {
+        set count [llength [groups [subtract $implanted $wells]]]
+        incr gaps $count
+        lappend detail well $count
+    }
     return [list $gaps $detail]
+}
+
+proc layout::layer {shapes key} {
+    return [expr {[dict exists $shapes $key] ? [dict get $shapes $key] : {}}]
 }
