@@ -32,7 +32,7 @@ test: all
 	@unit=0; $(MAKE) --no-print-directory unit || unit=1; \
 	$(MAKE) --no-print-directory signoff || exit 1; exit $$unit
 
-unit:
+unit: $(MODELS)
 	tclsh tests/all.tcl
 
 signoff: all

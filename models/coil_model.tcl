@@ -10,12 +10,17 @@ proc refuse {message} {
 }
 
 # Read the options
-set options [dict create -turns 3 -outer 420 -width 25 -spacing 2 -shunt 0 -name coil \
-    -output [file join $project build models coil.spice]]
-if {[llength $argv] % 2} { refuse "options come in pairs: [join [dict keys $options] {, }]" }
+# The geometry has no defaults, so that the Makefile's COIL line alone sets the coil.
+set geometry_options {-turns -outer -width -spacing -shunt}
+set options [dict create -name coil -output [file join $project build models coil.spice]]
+set known [concat $geometry_options [dict keys $options]]
+if {[llength $argv] % 2} { refuse "options come in pairs: [join $known {, }]" }
 foreach {key value} $argv {
-    if {![dict exists $options $key]} { refuse "unknown option '$key' (known: [join [dict keys $options] {, }])" }
+    if {$key ni $known} { refuse "unknown option '$key' (known: [join $known {, }])" }
     dict set options $key $value
+}
+foreach key $geometry_options {
+    if {![dict exists $options $key]} { refuse "no $key given, the geometry needs [join $geometry_options {, }]" }
 }
 dict with options {}
 set name ${-name}
@@ -181,5 +186,7 @@ puts [format "ladder_l_nh = %.4f" [expr {$l_ladder * 1e9}]]
 puts [format "ladder_corner_mhz = %.1f" [expr {$corner / 1e6}]]
 puts [format "fit_error_pct = %.3f" $fit_error]
 puts [format "fit_error_1172_pct = %.3f" $middle_error]
+puts [format "c_area_af_per_um2 = %.2f" [dict get $caps $bottom area]]
+puts [format "c_edge_af_per_um = %.2f" [dict get $caps $bottom perimeter]]
 puts [format "c_port_ff = %.2f" [expr {$c_substrate / 2 * 1e15}]]
 puts [format "c_between_ff = %.2f" [expr {$c_between * 1e15}]]
