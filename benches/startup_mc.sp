@@ -17,7 +17,7 @@ Ik outp outn PULSE(0 {kick / 100p} {ramp} 1p 1p 100p 1)
 
 .control
 set num_threads=1
-tran 20p 120n
+tran 20p 300n
 
 * waveform for the envelope post script
 let vd = v(outp) - v(outn)

@@ -15,7 +15,7 @@ proc main {} {
         error "startup post: no wave_*.txt file in $folder"
     }
 
-    # Measure every configuration, printing figures only for those that pass
+    # Measure every configuration; a core that has not settled still prints its figures
     set failed 0
     foreach path $paths {
         regexp {^wave_(.*)\.txt$} [file tail $path] - label
@@ -24,8 +24,9 @@ proc main {} {
             incr failed
             continue
         }
-        puts [format "%s: %d samples, %d peaks, mean peak %.4f V in the last window against %.4f V before it" \
-            $label [dict get $result samples] [dict get $result peaks] [dict get $result amplitude_v] [dict get $result previous_v]]
+        puts [format "%s: %s (state %s, %d samples, %d peaks, envelope drift %.2f %% in %.0f ns)" \
+            $label [dict get $result reason] [dict get $result state] [dict get $result samples] \
+            [dict get $result peaks] [dict get $result drift_pct] [expr {$envelope::horizon * 1e9}]]
         puts [format "amplitude_v = %.3f" [dict get $result amplitude_v]]
         puts [format "settle_ns = %.1f" [dict get $result settle_ns]]
     }

@@ -7,7 +7,7 @@ design work its plan was broken by working concrete cases through it at the
 worst corner, with real loads and parasitics. The table below lists each fault
 that was found, with its fix and the test or run that covers it.
 
-Rows DR1 to DR8 are the faults of Design review of the architecture, and their
+Rows DR1 to DR12 are the faults of Design review of the architecture, and their
 fixes are part of numtank architecture (sections Design, Sign-off and Budgets)
 and the specification. Rows R2-1 to R2-4 come from a second review of the same
 plan, and their fixes are rules that the parts will follow when they are
@@ -74,6 +74,30 @@ has a layout.
      - Tune is split into ``band`` (vctrl low and high) and ``kvco`` (mid plus and minus 0.1 V), both started from an .ic. Start-up ends near 120 ns with a 100 ps kick at the end of the ramp. A post script checks the model, Monte Carlo runs in sub-band 4 only and stays out of the schematic check, and the costed table of runs is kept under 45 minutes on 2 cores.
      - the time of each signoff run in the CI log, and the costed table of runs
      - closed on the schematic: doc/costs.rst times every bench of ``signoff/vco.toml`` (startup 15.0 to 18.0 s a run, startup_mc 5.5 s a sample, band 23.0 to 24.9 s, kvco 22.5 to 27.4 s), 416 CPU seconds in all or about 3.5 minutes on 2 cores. The runs on the extracted core are not timed yet
+   * - DR9
+     - The switch unit's .ac bench held one plate at AC ground and drove the other. At tt the formula gives Q 41 (R_on 5.27 ohm, 0.632 pF of MIM in series), but the single-ended drive reads Q 5.6, because the plate shunts of about 211 ohm each then carry current to ground, which they never do at the tank's virtual ground. Con/Coff reads 5.2 against 7.5.
+     - high
+     - The bench drives both top plates in antiphase, as the tank does, and the formula is kept.
+     - ``switch_ac`` at tt, ss and ff, and one point of the formula worked by hand in a test
+     - open: the bank cells are not built
+   * - DR10
+     - Con/Coff took the off switch's drain capacitance without its junction areas or bias. With drawn junction areas and the plates at the supply the off-state C is 84 fF (ratio 7.5). The kit's default of no junction area gives 56 fF (11.4), and plates read at 0 V give 118 fF (5.3). A schematic without ad, as, pd and ps is also about 112 fF light in sub-band 0.
+     - high
+     - The junction areas and perimeters come from the drawn geometry at the off-state plate bias, in the formula and on every switch and shunt of the schematics, and count in the schematic-to-extracted budget.
+     - ``switch_ac`` ``ratio_error_pct``, and the band shift between the schematic and the extracted core in the post-layout report
+     - open: the bank cells are not built
+   * - DR11
+     - The varactor's Q was to come from the junction's series resistance, which gives about 5e7. With the 1 kohm bias resistor the .ac reads Q 53.6 at tt, 65 at ss and 42 at ff, so the row would fail at every corner.
+     - high
+     - Q = w R_b C_j (1 + C_j / C_MIM), with the resistor's own capacitance added. The resistor also puts about 3.3 kohm across the tank, about 5 % of its loss, and the sizing report names it.
+     - ``varactor_ac`` ``q_error_pct`` at tt, ss and ff
+     - open: the bank cells are not built
+   * - DR12
+     - A pair cut to a third has a margin of 0.68 at ss, so its envelope dies from 14.7 uV at 10.5 ns to 2.8e-14 V at the end of the run. A dying envelope settles at zero, and 90 % of a final value near zero is met at the kick, which passes the settling row. The plan's high-value tie also never reaches a floating gate, because that gate touches a device.
+     - medium
+     - The start-up post gives ``settle_ns`` the run's length whenever the envelope has not reached a steady oscillation, and prints the amplitude that it found. A dead, dying, still-growing or modulated envelope completes the run with these figures, while a missing or garbled waveform fails it. The narrow pair gets a second entry against amplitude at ss, and the open gate's level is ngspice's own.
+     - the envelope tests ``dead``, ``dying-kick``, ``dying-slow``, ``slow-growing``, ``modulated`` and ``post-dead``, then the ``narrow_pair`` entries against settling and amplitude
+     - closed for the start-up post: a kick's response decaying to 1e-14 V prints ``settle_ns = 120.0`` and its amplitude (``dead``, ``post-dead``). The fault entries wait for the core's layout
    * - R2-1
      - The coil model has no current-crowding term and R is compared only at DC. For the met4-shunted 28 um coil with 2 um gaps at ss the model gives 4 ohm and Q 7.4 at 948 MHz, but crowding (1 + 0.1 (f/fcrit)^2 with fcrit near 355 MHz, a factor of 1.7) gives 5.3 ohm and Q 5.6, so a simulated 0.7 V is about 0.53 V on silicon.
      - high

@@ -3,7 +3,8 @@
 package require tcltest
 
 set here [file dirname [file normalize [info script]]]
-set log [file join $here .. build test unit.txt]
+# Keep one log a process, so that two runs in one checkout never share it
+set log [file join $here .. build test unit_[pid].txt]
 file mkdir [file dirname $log]
 file delete $log
 

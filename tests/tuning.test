@@ -103,6 +103,16 @@ test tuning-fft-few {a window of fewer than 16 samples fails} -body {
     tuning_refusal {tuning::fft_frequency $times $values 10e-9 10.95e-9} "tuning: 10 samples from *, at least 16 are needed"
 } -result refused
 
+test tuning-fft-samples-under {a window of 15 samples, one under the least of 16, fails} -body {
+    lassign [tuning_wave {sin(2 * $pi * 1e9 * $t)} 25e-9 100e-12] times values
+    tuning_refusal {tuning::fft_frequency $times $values 10e-9 11.45e-9} "tuning: 15 samples from *, at least 16 are needed"
+} -result refused
+
+test tuning-window-samples-at {a window of exactly 16 samples is taken} -body {
+    lassign [tuning_wave {sin(2 * $pi * 1e9 * $t)} 25e-9 100e-12] times values
+    llength [lindex [tuning::window $times $values 10e-9 11.55e-9] 0]
+} -result 16
+
 test tuning-fft-flat {a flat window fails} -body {
     lassign [tuning_wave {0.7} 25e-9 20e-12] times values
     tuning_refusal {tuning::fft_frequency $times $values 0 25e-9} "tuning: the waveform is flat at 0.7 V *"
@@ -290,6 +300,22 @@ test tuning-drift-steady {a steady sine passes with both halves equal within 0.1
 test tuning-drift-amplitude {a sine 5 % larger in the late half fails} -body {
     lassign [tuning_drift_wave 1e9 1.05] times values
     tuning_refusal {tuning::drift $times $values 0 40e-9} "tuning: drift, mean peak 1.0000 V in the early half against 1.0500 V in the late half (5.00 % apart*"
+} -result refused
+
+test tuning-drift-amplitude-past {a sine 3.1 % larger in the late half is past the 3 % limit} -body {
+    lassign [tuning_drift_wave 1e9 1.031] times values
+    tuning_refusal {tuning::drift $times $values 0 40e-9} "tuning: drift, mean peak 1.0000 V in the early half against 1.0310 V in the late half (3.10 % apart, limit 3.00 %)"
+} -result refused
+
+test tuning-drift-amplitude-inside {a sine 2.9 % larger in the late half is inside the 3 % limit} -body {
+    lassign [tuning_drift_wave 1e9 1.029] times values
+    set result [tuning::drift $times $values 0 40e-9]
+    tuning_within "late against early amplitude, V" [dict get $result a_late] [expr {1.029 * [dict get $result a_early]}] 0.05
+} -result 1
+
+test tuning-drift-amplitude-smaller {a sine 3.1 % smaller in the late half is past the 3 % limit} -body {
+    lassign [tuning_drift_wave 1e9 0.969] times values
+    tuning_refusal {tuning::drift $times $values 0 40e-9} "tuning: drift, mean peak 1.0000 V in the early half against 0.9690 V in the late half (3.10 % apart, limit 3.00 %)"
 } -result refused
 
 test tuning-drift-chirp {a chirp whose frequency moves 1 % across the window fails} -body {
