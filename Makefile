@@ -3,15 +3,16 @@
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
-CELLS := pair_n pair_p core_pair_n core_pair_p
-CONFIGS := pair vco
+CELLS := pair_n pair_p core_pair_n core_pair_p \
+	switch_unit_1 switch_unit_2 switch_unit_3 switch_unit_4 bank varactor_unit varactor_bank
+CONFIGS := pair bank vco
 PACKAGE := $(wildcard numtank/*.tcl)
 
 GDS := $(CELLS:%=build/gds/%.gds)
 COIL := -turns 3 -outer 410 -width 25 -spacing 2 -shunt 1
 MODELS := build/models/coil.spice
 
-.PHONY: all test unit signoff crossings clean
+.PHONY: all test unit signoff crossings datasheet clean
 .DELETE_ON_ERROR:
 
 all: $(GDS) $(MODELS)
@@ -27,6 +28,9 @@ build/gds/%.gds: cells/%.tcl $(PACKAGE)
 	@$(MAGIC) $< > build/log/$*.log 2>&1 </dev/null || { tail -20 build/log/$*.log; exit 1; }
 	@grep -q "^Error\|numtank:" build/log/$*.log && { grep "^Error\|numtank:" build/log/$*.log; rm -f $@; exit 1; } || true
 	@test -s $@ || { echo "no GDS written for $*"; exit 1; }
+
+# The varactor bank draws its units with the unit's own script
+build/gds/varactor_bank.gds: cells/varactor_unit.tcl
 
 test: all
 	@unit=0; $(MAKE) --no-print-directory unit || unit=1; \
@@ -50,6 +54,10 @@ signoff: all
 # Start-up in every sub-band at the crossings of the specification's ranges, outside CI
 crossings: $(MODELS)
 	tclsh sizing/study.tcl -corners "ss_cold ff_hot ss_low ff_high" -jobs $(or $(JOBS),2) -out build/study/crossings
+
+# Bank datasheet from the last bank sign-off run
+datasheet:
+	tclsh doc/bank_datasheet.tcl build/signoff/bank doc/datasheet_bank.rst
 
 clean:
 	rm -rf build

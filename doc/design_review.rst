@@ -31,7 +31,7 @@ has a layout.
      - high
      - The core is sized at ss in sub-band 4 with the kit's high R and tc1 in the pi model. The VCO uses a coil of 3 whole turns, 400 to 450 um across and 25 to 30 um wide, a tail near 5 mA, an amplitude target of at least 0.7 V at ss and a start-up margin of 1.8 to 2.0 set from the settling row.
      - ``startup`` at ss in sub-band 4 at mid-control and at ``vctrl_lo``, and the sizing tests ``sizing-margin-spice`` and ``sizing-amplitude-spice`` against one ngspice point each
-     - closed on the schematic: ``startup`` at ss gives 0.873 V and 53.0 ns in sub-band 4 at ``vctrl_lo`` with the 3-turn, 410 um coil with the met4 shunt (doc/reports/sizing.rst)
+     - closed on the schematic: ``startup`` at ss gives 0.838 V and 52.5 ns in sub-band 4 at ``vctrl_lo`` with the 3-turn, 410 um coil with the met4 shunt, in runs of 300 ns (doc/reports/sizing.rst)
    * - DR2
      - A 0.7 pF varactor gives 13 MHz/V in sub-band 4 at tt and 11 MHz/V at ff. The 20 MHz/V floor needs a varactor minimum of about 45 % of the tank capacitance at 1396 MHz for any L, so the whole 948 to 1396 MHz band cannot be reached.
      - high
@@ -73,25 +73,25 @@ has a layout.
      - high
      - Tune is split into ``band`` (vctrl low and high) and ``kvco`` (mid plus and minus 0.1 V), both started from an .ic. Start-up ends near 120 ns with a 100 ps kick at the end of the ramp. A post script checks the model, Monte Carlo runs in sub-band 4 only and stays out of the schematic check, and the costed table of runs is kept under 45 minutes on 2 cores.
      - the time of each signoff run in the CI log, and the costed table of runs
-     - closed on the schematic: doc/costs.rst times every bench of ``signoff/vco.toml`` (startup 15.0 to 18.0 s a run, startup_mc 5.5 s a sample, band 23.0 to 24.9 s, kvco 22.5 to 27.4 s), 416 CPU seconds in all or about 3.5 minutes on 2 cores. The runs on the extracted core are not timed yet
+     - closed on the schematic: doc/costs.rst times every bench of ``signoff/vco.toml`` (startup 83.5 to 88.9 s a run of three 300 ns transients, startup_mc 17.6 s a sample of 200 ns, band 23.0 to 24.9 s, kvco 22.5 to 27.4 s), 1075 CPU seconds in all or about 9 minutes on 2 cores. The runs on the extracted core are not timed yet
    * - DR9
      - The switch unit's .ac bench held one plate at AC ground and drove the other. At tt the formula gives Q 41 (R_on 5.27 ohm, 0.632 pF of MIM in series), but the single-ended drive reads Q 5.6, because the plate shunts of about 211 ohm each then carry current to ground, which they never do at the tank's virtual ground. Con/Coff reads 5.2 against 7.5.
      - high
      - The bench drives both top plates in antiphase, as the tank does, and the formula is kept.
      - ``switch_ac`` at tt, ss and ff, and one point of the formula worked by hand in a test
-     - open: the bank cells are not built
+     - closed: ``switch_ac`` drives both top plates in antiphase. On the extracted units ``signoff run signoff/bank.toml`` reads Q_on 37.5 to 42.2 at tt (25.1 to 28.2 at ss) within 1.6 % of the formula at every corner, and ``bank-hand-q-on`` works Q_on = 1 / (w R_on C_on) = 41.60 by hand at 5 ohm
    * - DR10
      - Con/Coff took the off switch's drain capacitance without its junction areas or bias. With drawn junction areas and the plates at the supply the off-state C is 84 fF (ratio 7.5). The kit's default of no junction area gives 56 fF (11.4), and plates read at 0 V give 118 fF (5.3). A schematic without ad, as, pd and ps is also about 112 fF light in sub-band 0.
      - high
      - The junction areas and perimeters come from the drawn geometry at the off-state plate bias, in the formula and on every switch and shunt of the schematics, and count in the schematic-to-extracted budget.
      - ``switch_ac`` ``ratio_error_pct``, and the band shift between the schematic and the extracted core in the post-layout report
-     - open: the bank cells are not built
+     - closed for the units: every switch and shunt of the switch-unit schematics carries its drawn ad, as, pd and ps, and the formula takes the junctions at the supply. The extracted plates also carry about 50 fF of wiring (42 fF of it between the interleaved drain and source strips), which the formula reads from the extracted netlist, so C_off is 121 to 125 fF and Con/Coff 5.0 to 5.5 at tt against 74 fF and 7.9 to 8.7 on the schematic (ratio_error_pct at most 0.25 %). The band shift waits for the core's layout
    * - DR11
      - The varactor's Q was to come from the junction's series resistance, which gives about 5e7. With the 1 kohm bias resistor the .ac reads Q 53.6 at tt, 65 at ss and 42 at ff, so the row would fail at every corner.
      - high
      - Q = w R_b C_j (1 + C_j / C_MIM), with the resistor's own capacitance added. The resistor also puts about 3.3 kohm across the tank, about 5 % of its loss, and the sizing report names it.
      - ``varactor_ac`` ``q_error_pct`` at tt, ss and ff
-     - open: the bank cells are not built
+     - closed: the extracted varactor unit reads Q 69.3 at mid-control at tt against 67.97 from the formula (1.97 %), 1.57 % at ss and 2.62 % at ff. The drawn high_po bias resistor (l = 4.3 um) is 1268 ohm at tt, not 1 kohm, so Q is above the review's 53.6
    * - DR12
      - A pair cut to a third has a margin of 0.68 at ss, so its envelope dies from 14.7 uV at 10.5 ns to 2.8e-14 V at the end of the run. A dying envelope settles at zero, and 90 % of a final value near zero is met at the kick, which passes the settling row. The plan's high-value tie also never reaches a floating gate, because that gate touches a device.
      - medium
@@ -109,7 +109,7 @@ has a layout.
      - high
      - Startup also runs in sub-band 4 at ``vctrl_lo`` at every corner, and the amplitude and settling rows are held on the worst run.
      - ``startup`` in sub-band 4 at ``vctrl_lo`` at tt, ss and ff
-     - closed on the schematic: the run at ``vctrl_lo`` is the worst for amplitude and settling at every corner (0.873 V and 53.0 ns at ss against 0.985 V and 46.9 ns at mid-control)
+     - closed on the schematic: the run at ``vctrl_lo`` is the worst for amplitude and settling at every corner (0.838 V and 52.5 ns at ss against 0.960 V and 46.6 ns at mid-control)
    * - R2-3
      - The varactor's inner nodes are biased through resistors behind the MIM and settle in about 120 ns (about 12 pF with 10 kohm), while a run lasts 30 ns. At ff in sub-band 4 with a 1.6 V peak preset, the junctions start about 0.6 V off bias, so Kvco reads about 10 % high (a true 19 MHz/V prints 21) and the overlap is wrong. The FFT check agrees because it reads the same waveform.
      - medium
@@ -121,4 +121,4 @@ has a layout.
      - high
      - The reference current ramps from 0 to 50 uA with the supply in startup and startup_mc, and the mirror gate starts at 0 V.
      - ``settle_ns`` from ``startup`` and ``startup_mc`` with the ramped reference
-     - closed on the schematic: the case held. With the ramped reference and the first tail unit of 8/1 um (800 um2 of tail gate), sub-band 4 at ss had not settled after 120 ns at three of its four control points in the sizing study. The tail unit is now 4/0.5 um with the same W/L, and sub-band 4 settles in 53.0 ns or less at ss
+     - closed on the schematic: the case held. With the ramped reference and the first tail unit of 8/1 um (800 um2 of tail gate), sub-band 4 at ss had not settled after 120 ns at three of its four control points in the sizing study. The tail unit is now 4/0.5 um with the same W/L, and sub-band 4 settles in 52.5 ns or less at ss

@@ -1,0 +1,16 @@
+# switch_unit_1 build
+
+lappend auto_path [file normalize [file join [file dirname [info script]] .. numtank]]
+package require numtank
+
+set cell switch_unit_1
+
+# Draw, with the select line on the track of band 0
+cellname rename (UNNAMED) $cell
+load $cell
+numtank::switch_unit 25.4 -track 0
+
+# Write
+file mkdir build/gds
+gds write build/gds/$cell.gds
+quit -noprompt

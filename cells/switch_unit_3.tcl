@@ -1,0 +1,16 @@
+# switch_unit_3 build
+
+lappend auto_path [file normalize [file join [file dirname [info script]] .. numtank]]
+package require numtank
+
+set cell switch_unit_3
+
+# Draw, with the select line on the track of band 2
+cellname rename (UNNAMED) $cell
+load $cell
+numtank::switch_unit 24.5 -track 2
+
+# Write
+file mkdir build/gds
+gds write build/gds/$cell.gds
+quit -noprompt

@@ -1,0 +1,16 @@
+# switch_unit_4 build
+
+lappend auto_path [file normalize [file join [file dirname [info script]] .. numtank]]
+package require numtank
+
+set cell switch_unit_4
+
+# Draw, with the select line on the track of band 3
+cellname rename (UNNAMED) $cell
+load $cell
+numtank::switch_unit 23.95 -track 3
+
+# Write
+file mkdir build/gds
+gds write build/gds/$cell.gds
+quit -noprompt

@@ -1,0 +1,230 @@
+# Tank procedure tests
+
+package require tcltest
+namespace import tcltest::*
+source [file join [file dirname [info script]] helpers.tcl]
+
+# Calls one numtank command in a fresh cell inside Magic and returns
+# {ok|refused message painted-layers}
+proc try_draw {command} {
+    set output [magic_run [string map [list @PATH@ [file join $::project numtank] @COMMAND@ $command] {
+        lappend auto_path @PATH@
+        package require numtank
+        cellname rename (UNNAMED) trial
+        load trial
+        set status [catch {@COMMAND@} message]
+        box values -500um -500um 500um 500um
+        select area
+        puts "RESULT [list [expr {$status ? {refused} : {ok}}] [expr {$status ? $message : {}}] [lindex [what -list] 0]]"
+    }]]
+    if {![regexp -line {^RESULT (.*)$} $output - result]} {
+        error "no result from Magic: $output"
+    }
+    return $result
+}
+
+# Refused: one line naming the fault, and nothing painted
+proc refusal {command pattern} {
+    lassign [try_draw $command] state message layers
+    return [list $state [regexp -- $pattern $message] [string match "numtank: *" $message] \
+        [expr {[string first "\n" $message] < 0}] [llength $layers]]
+}
+
+# Draws one command in a fresh cell and returns a dict of what it returned,
+# the bounding box in um of each named layer as Magic reads it back, the
+# count of full-rule DRC errors and the device lines that extraction gives
+proc tank_measure {command layers} {
+    set name tank_[pid]_[clock clicks]
+    set output [magic_run [string map [list @PATH@ [file join $::project numtank] @SCRATCH@ $::scratch \
+        @NAME@ $name @COMMAND@ $command @LAYERS@ $layers] {
+        lappend auto_path @PATH@
+        package require numtank
+        cd @SCRATCH@
+        cellname rename (UNNAMED) @NAME@
+        load @NAME@
+        set drawn [@COMMAND@]
+
+        # Read back each layer's extent
+        units microns
+        set boxes {}
+        foreach layer {@LAYERS@} {
+            select clear
+            box values -500um -500um 500um 500um
+            select area $layer
+            lappend boxes $layer [lmap value [select bbox] {format %.3f $value}]
+        }
+
+        # Extract before the DRC style changes, since Magic then finds no poly resistor
+        extract all
+        ext2spice lvs
+        ext2spice -o @NAME@.spice
+        set handle [open @NAME@.spice]
+        set netlist [read $handle]
+        close $handle
+        file delete @NAME@.spice @NAME@.ext
+
+        # Check the full rules
+        select top cell
+        drc style drc(full)
+        drc check
+        drc catchup
+        set errors [drc list count total]
+        puts "RESULT [list drawn $drawn boxes $boxes errors $errors devices [regexp -all -inline -line {^X.*$} $netlist]]"
+    }]]
+    if {![regexp -line {^RESULT (.*)$} $output - result]} {
+        error "no result from Magic: $output"
+    }
+    return $result
+}
+
+# Returns the value of one parameter on an extracted device line
+proc device_parameter {line name} {
+    if {![regexp "(?:^| )$name=(\\S+)" $line - value]} {
+        return none
+    }
+    return $value
+}
+
+# Compares two numbers within half a grid step
+proc same_length {a b} {
+    expr {abs($a - $b) < 0.0025}
+}
+
+puts "refusing bad tank procedure inputs"
+
+test mim-side-at-least {a MIM of the kit's least side, 2 um, is drawn clean} -body {
+    set result [tank_measure {numtank::mim_cap 2 0 0} {mimcap}]
+    list [dict get $result errors] [lindex [dict get $result devices] 0 3]
+} -result {0 sky130_fd_pr__cap_mim_m3_1}
+
+test mim-side-under {a MIM side of 1.995 um, just under the kit's least, is refused} -body {
+    refusal {numtank::mim_cap 1.995 0 0} {under the kit's least side of 2.0 um}
+} -result {refused 1 1 1 0}
+
+test mim-side-not-number {a MIM side that is not a number is refused} -body {
+    refusal {numtank::mim_cap wide 0 0} {side 'wide' is not a number}
+} -result {refused 1 1 1 0}
+
+test mim-corner-not-number {a MIM corner that is not a number is refused} -body {
+    refusal {numtank::mim_cap 25.4 0 {}} {y '' is not a number}
+} -result {refused 1 1 1 0}
+
+test mim-off-grid {a MIM side off the 5 nm grid is refused} -body {
+    refusal {numtank::mim_cap 25.402 0 0} {side 25.402 um must lie on the 0.005 um grid}
+} -result {refused 1 1 1 0}
+
+test mim-corner-off-grid {a MIM corner off the 5 nm grid is refused} -body {
+    refusal {numtank::mim_cap 25.4 0.001 0} {x 0.001 um must lie on the 0.005 um grid}
+} -result {refused 1 1 1 0}
+
+test mim-missing-input {a MIM call without its corner fails and paints nothing} -body {
+    lassign [try_draw {numtank::mim_cap 25.4}] state message layers
+    list $state [string match "wrong # args*" $message] [llength $layers]
+} -result {refused 1 0}
+
+test resistor-unknown-kind {a resistor kind that is not a known one is refused} -body {
+    refusal {numtank::poly_resistor high_po_0p69 4.3 0 0} {unknown resistor kind 'high_po_0p69'}
+} -result {refused 1 1 1 0}
+
+test resistor-short-high {a 1.41 um resistor of 0.505 um, past the kit's 0.5 but short of the body rule, is refused} -body {
+    refusal {numtank::poly_resistor high_po_1p41 0.505 0 0} {length 0.505 um is under the least of 0.510 um}
+} -result {refused 1 1 1 0}
+
+test resistor-short-xhigh {a 0.35 um resistor of 0.505 um is refused} -body {
+    refusal {numtank::poly_resistor xhigh_po_0p35 0.505 0 0} {length 0.505 um is under the least of 0.510 um}
+} -result {refused 1 1 1 0}
+
+test resistor-at-least-xhigh {a 0.35 um resistor of the least length, 0.51 um, is drawn clean} -body {
+    set result [tank_measure {numtank::poly_resistor xhigh_po_0p35 0.51 0 0} {uhrpoly}]
+    set device [lindex [dict get $result devices] 0]
+    list [dict get $result errors] [lindex $device 4] [same_length [device_parameter $device l] 0.51]
+} -result {0 sky130_fd_pr__res_xhigh_po_0p35 1}
+
+test resistor-at-least {a 1.41 um resistor of the least length, 0.51 um, is drawn clean} -body {
+    set result [tank_measure {numtank::poly_resistor high_po_1p41 0.51 0 0} {xhrpoly}]
+    set device [lindex [dict get $result devices] 0]
+    list [dict get $result errors] [lindex $device 4] [same_length [device_parameter $device l] 0.51]
+} -result {0 sky130_fd_pr__res_high_po_1p41 1}
+
+test resistor-not-number {a resistor length that is not a number is refused} -body {
+    refusal {numtank::poly_resistor xhigh_po_0p35 long 0 0} {length 'long' is not a number}
+} -result {refused 1 1 1 0}
+
+test resistor-off-grid {a resistor length off the 5 nm grid is refused} -body {
+    refusal {numtank::poly_resistor high_po_1p41 4.302 0 0} {length 4.302 um must lie on the 0.005 um grid}
+} -result {refused 1 1 1 0}
+
+test resistor-missing-input {a resistor call without its length fails and paints nothing} -body {
+    lassign [try_draw {numtank::poly_resistor high_po_1p41}] state message layers
+    list $state [string match "wrong # args*" $message] [llength $layers]
+} -result {refused 1 0}
+
+test junction-too-small {a junction of 0.455 um, too small for its contact, is refused} -body {
+    refusal {numtank::junction 0.455 0 0} {side 0.455 um is too small for its contact \(at least 0.460 um\)}
+} -result {refused 1 1 1 0}
+
+test junction-at-least {a junction of 0.46 um, the least its contact allows, is drawn clean} -body {
+    set result [tank_measure {numtank::junction 0.46 0 0} {ndiode}]
+    list [dict get $result errors] [lindex [dict get $result devices] 0 3]
+} -result {0 sky130_fd_pr__diode_pw2nd_05v5}
+
+test junction-not-number {a junction side that is not a number is refused} -body {
+    refusal {numtank::junction 8x8 0 0} {side '8x8' is not a number}
+} -result {refused 1 1 1 0}
+
+test junction-off-grid {a junction side off the 5 nm grid is refused} -body {
+    refusal {numtank::junction 84.001 0 0} {side 84.001 um must lie on the 0.005 um grid}
+} -result {refused 1 1 1 0}
+
+puts "measuring drawn tank devices"
+
+test mim-drawn {a 25.4 um MIM reads back at its side, with its plates, and extracts as the kit's cap} -body {
+    set result [tank_measure {numtank::mim_cap 25.4 3 5} {mimcap metal3 metal4}]
+    set boxes [dict get $result boxes]
+    lassign [dict get $boxes mimcap] c0 c1 c2 c3
+    lassign [dict get $boxes metal3] b0 b1 b2 b3
+    set device [lindex [dict get $result devices] 0]
+    list [same_length [expr {$c2 - $c0}] 25.4] [same_length [expr {$c3 - $c1}] 25.4] [same_length $c0 3] [same_length $c1 5] \
+        [same_length [expr {$c0 - $b0}] 0.14] [same_length [expr {$b3 - $c3}] 0.14] \
+        [expr {[dict get $boxes metal4] eq [dict get $result drawn met4]}] \
+        [expr {[dict get $boxes metal3] eq [dict get $result drawn met3]}] \
+        [dict get $result errors] [llength [dict get $result devices]] [lindex $device 3] \
+        [same_length [device_parameter $device w] 25.4] [same_length [device_parameter $device l] 25.4]
+} -result {1 1 1 1 1 1 1 1 0 1 sky130_fd_pr__cap_mim_m3_1 1 1}
+
+test resistor-drawn-high {a 4.3 um high_po 1.41 resistor reads back at its width and extracts with l 4.3} -body {
+    set result [tank_measure {numtank::poly_resistor high_po_1p41 4.3 2 3} {xhrpoly xpc metal1}]
+    set boxes [dict get $result boxes]
+    lassign [dict get $boxes xhrpoly] r0 r1 r2 r3
+    lassign [dict get $boxes metal1] m0 m1 m2 m3
+    set device [lindex [dict get $result devices] 0]
+    list [same_length [expr {$r2 - $r0}] 1.41] [same_length [expr {$r3 - $r1 + 0.16}] 4.3] \
+        [same_length $m1 [lindex [dict get $result drawn ends bottom] 1]] [same_length $m3 [lindex [dict get $result drawn ends top] 3]] \
+        [dict get $result errors] [llength [dict get $result devices]] [lindex $device 4] [same_length [device_parameter $device l] 4.3]
+} -result {1 1 1 1 0 1 sky130_fd_pr__res_high_po_1p41 1}
+
+test resistor-drawn-xhigh {a 10 um xhigh_po 0.35 resistor reads back at its width and extracts with l 10} -body {
+    set result [tank_measure {numtank::poly_resistor xhigh_po_0p35 10 0 0} {uhrpoly}]
+    lassign [dict get $result boxes uhrpoly] r0 r1 r2 r3
+    set device [lindex [dict get $result devices] 0]
+    list [same_length [expr {$r2 - $r0}] 0.35] [same_length [expr {$r3 - $r1 + 0.16}] 10] \
+        [dict get $result errors] [lindex $device 4] [same_length [device_parameter $device l] 10]
+} -result {1 1 0 sky130_fd_pr__res_xhigh_po_0p35 1}
+
+test junction-drawn {a 12.5 um junction reads back at its side, area and perimeter inside its ring} -body {
+    set result [tank_measure {numtank::junction 12.5 1 2} {ndiode mvpsd metal2}]
+    set boxes [dict get $result boxes]
+    lassign [dict get $boxes ndiode] d0 d1 d2 d3
+    set side [expr {$d2 - $d0}]
+    set device [lindex [dict get $result devices] 0]
+
+    # The tech file's device line writes area in um2 times 1e12 and perimeter in um times 1e6
+    list [same_length $side 12.5] [same_length [expr {$d3 - $d1}] 12.5] \
+        [same_length [expr {$side * $side}] [dict get $result drawn area]] [same_length [expr {4 * $side}] [dict get $result drawn perimeter]] \
+        [expr {[dict get $boxes mvpsd] eq [dict get $result drawn ring]}] \
+        [expr {[dict get $boxes metal2] eq [dict get $result drawn met2]}] \
+        [dict get $result errors] [llength [dict get $result devices]] [lindex $device 3] \
+        [same_length [expr {[device_parameter $device area] / 1e12}] 156.25] [same_length [expr {[device_parameter $device perim] / 1e6}] 50]
+} -result {1 1 1 1 1 1 0 1 sky130_fd_pr__diode_pw2nd_05v5 1 1}
+
+cleanupTests
