@@ -200,6 +200,72 @@ test bad-argument {a cell without its rings is refused} -body {
     list $status [figure $output ring_gaps]
 } -result {1 none}
 
+test rows-exact {the exact row read as rows has no fault and prints no centroid} -body {
+    lassign [run_case abba:rows] status output
+    list $status [figure $output centroid_offset_nm] [figure $output missing_dummies] [figure $output ring_gaps] \
+        [regexp {6 nfet fingers, a dummy at both ends} $output]
+} -result {0 none 0 0 1}
+
+test rows-right-bare {a row read as rows with no dummy at the right end counts one} -body {
+    lassign [run_case right_bare:rows] status output
+    list $status [figure $output missing_dummies] [regexp {no dummy at the right end} $output]
+} -result {0 1 1}
+
+test rows-bare {a row read as rows with no dummy at either end counts two} -body {
+    lassign [run_case bare:rows] status output
+    list $status [figure $output missing_dummies]
+} -result {0 2}
+
+test rows-drain-tied {an end finger tied to a drain is no dummy in rows either} -body {
+    lassign [run_case drain_tied:rows] status output
+    list $status [figure $output missing_dummies]
+} -result {0 1}
+
+test rows-three-devices {rows ask for no pair, so a third gate net is no fault} -body {
+    lassign [run_case three_devices:rows] status output
+    list $status [figure $output centroid_offset_nm] [figure $output missing_dummies]
+} -result {0 none 0}
+
+test rows-ring-side {a ring side missing in every layer is one gap a layer in rows too} -body {
+    lassign [run_case ring_side:rows] status output
+    list $status [figure $output ring_gaps] [regexp {p ring .* around 1 row: tap 1 licon 1 li 1 met1 1} $output]
+} -result {0 4 1}
+
+test rows-psdm-slot {a 10 nm slot across a P+ ring's implant opens its tap in rows too} -body {
+    lassign [run_case psdm_slot:rows] status output
+    list $status [figure $output ring_gaps]
+} -result {0 1}
+
+test rows-n-ring {a PMOS row in its N+ ring and N-well is closed in rows, with no P+ ring asked} -body {
+    lassign [run_case n_ring:rows] status output
+    list $status [figure $output ring_gaps] [regexp {n ring .* around 1 row: tap 0 licon 0 li 0 met1 0 well 0} $output]
+} -result {0 0 1}
+
+test rows-nwell-pulled {an N-well 5 nm inside the N+ ring leaves one piece outside in rows too} -body {
+    lassign [run_case nwell_pulled:rows] status output
+    list $status [figure $output ring_gaps]
+} -result {0 1}
+
+test rows-n-ring-gone {a PMOS row whose N+ ring has no tap counts one gap a ring layer} -body {
+    lassign [run_case n_ring_gone:rows] status output
+    list $status [figure $output ring_gaps] [regexp {pfet row .* in no n ring, 4 gaps} $output]
+} -result {0 4 1}
+
+test mixed-pair-last {a rows cell before a pair: the centroid is the pair's} -body {
+    lassign [run_case abba:rows moved:p] status output
+    list $status [figure $output centroid_offset_nm] [figure $output missing_dummies]
+} -result {0 500.0 0}
+
+test mixed-pair-first {a pair before a rows cell: the centroid is the pair's} -body {
+    lassign [run_case moved:p abba:rows] status output
+    list $status [figure $output centroid_offset_nm] [figure $output missing_dummies]
+} -result {0 500.0 0}
+
+test mixed-sums {dummies and gaps add up over pair and rows cells} -body {
+    lassign [run_case right_bare:p bare:rows ring_side:rows] status output
+    list $status [figure $output missing_dummies] [figure $output ring_gaps]
+} -result {0 3 4}
+
 # Build the pair cells and their mutants
 set real [file join $::scratch real]
 file delete -force $real

@@ -202,6 +202,10 @@ write_case n_ring $abba -kind p
 write_case nsdm_cut $abba -kind p -cut {93/44 {2.5 -2.5 3.5 -1.3}}
 write_case nwell_slot $abba -kind p -cut {64/20 {-2.5 0.5 -1.2 1.5}}
 
+# Clear the tap and its contacts from all four sides of the N+ ring
+set sides {{-2.1 -2.3 7.6 -1.59} {-2.1 3.59 7.6 4.3} {-2.1 -2.3 -1.39 4.3} {6.89 -2.3 7.6 4.3}}
+write_case n_ring_gone $abba -kind p -cut [concat {*}[lmap side $sides {list 65/44 $side 66/44 $side}]]
+
 # Trim the N-well to the ring's outer edge, then 5 nm inside it
 proc frame {x0 y0 x1 y1} {
     return [list 64/20 [list -4 -4 $x0 6] 64/20 [list $x1 -4 10 6] 64/20 [list -4 -4 10 $y0] 64/20 [list -4 $y1 10 6]]
