@@ -3,7 +3,7 @@
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
-CELLS := pair_n pair_p core_pair_n core_pair_p \
+CELLS := pair_n pair_p core_pair_n core_pair_p tail_mirror \
 	switch_unit_1 switch_unit_2 switch_unit_3 switch_unit_4 bank varactor_unit varactor_bank
 CONFIGS := pair bank vco
 PACKAGE := $(wildcard numtank/*.tcl)
