@@ -6,30 +6,35 @@ work must stay under 45 minutes of those 2 cores. The table counts each simulati
 and its measured time on one ngspice thread. Renew it whenever a bench changes.
 
 The seconds were measured by running each deck that ``signoff run signoff/vco.toml`` wrote
-(``build/signoff/vco/spec/BENCH/RUN/run.sp``) alone with ``ngspice -b`` on an idle machine,
-one at a time. A startup run holds three transients of 120 ns on the schematic.
+(``build/signoff/vco/spec/BENCH/RUN/run.sp``) with ``ngspice -b``, four at a time on an idle
+8-core machine, with the options of ``signoff/vco.toml``
+(``gmin=1e-10 trtol=1``). Each row times the slowest corner measured (ss for startup and band,
+tt for kvco) and counts it at every corner. A startup run holds three transients of 300 ns on
+the schematic, and a startup_mc sample one transient of 200 ns. The bank row is the time that
+``signoff run signoff/bank.toml`` reported for its two decks and posts at one corner.
 
 =======================================  =====  ==========  ===========
 run                                      count  s each      CPU seconds
 =======================================  =====  ==========  ===========
-startup at tt, schematic                 1      18.0        18.0
-startup at ss, schematic                 1      15.0        15.0
-startup at ff, schematic                 1      15.5        15.5
-startup_mc sample at tt, schematic       40     5.5         222
-band at tt, schematic                    1      23.7        23.7
-band at ss, schematic                    1      23.0        23.0
-band at ff, schematic                    1      24.9        24.9
-kvco at tt, schematic                    1      27.4        27.4
-kvco at ss, schematic                    1      22.5        22.5
-kvco at ff, schematic                    1      24.5        24.5
-total                                                       416
+startup at tt, ss or ff, schematic       3      78.6        236
+startup_mc sample at tt, schematic       40     17.4        696
+band at tt, ss or ff, schematic          3      57.3        172
+kvco at tt, ss or ff, schematic          3      52.0        156
+switch_ac and varactor_ac, extracted     3      2.1         6
+total                                                       1266
 =======================================  =====  ==========  ===========
 
 A band or kvco run holds ten transients of 50 ns, one for each sub-band at each of its two
 control points, and each band transient follows an .ac sweep of 101 points. On 2 cores the
-total is about 3.5 minutes, against the 45-minute budget. ``signoff run signoff/vco.toml``
-took 55 s of wall time on an 8-core machine, and ``signoff run signoff/pair.toml`` 16 s.
+total is about 11 minutes, against the 45-minute budget. ``signoff run signoff/vco.toml``
+took 158 s of wall time on an idle 8-core machine, ``signoff run signoff/bank.toml`` 143 s
+(most of it KLayout's DRC) and ``signoff run signoff/pair.toml`` 46 s.
 
-These runs are not built or not timed yet: every bench on the extracted core, and the planted
-faults of the VCO. A transient of 50 ns costs 2.2 to 2.7 s on the schematic, so the first
-extracted run decides the rest.
+The truncation tolerance of 1 doubled the band and kvco runs (23 to 27 s each with the
+default of 7). The start-up transients grew from 120 ns to 300 ns (startup_mc to 200 ns) when the start-up post began to
+refuse an envelope that still slopes, because the varactor's inner nodes, lifted through their
+coupling MIMs by the supply ramp, take about 250 ns to discharge through their bias resistors.
+
+These runs are not in CI yet: every bench on the extracted core, and the planted faults of the
+VCO. One band transient of 50 ns at tt in sub-band 0 took 14.8 s on the core extracted with
+"c" against 7 to 9 s on the schematic, and 531 to 614 s with "rc".

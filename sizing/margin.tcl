@@ -225,6 +225,12 @@ proc sizing::margin {args} {
         dict set result fingers_$side [llength [dict get $pair devices A]]
         dict set result width_$side [device_width [dict get $pair devices A]]
     }
-    dict set result margin [expr {([dict get $result gmn] + [dict get $result gmp]) * $rp / 2.0}]
+
+    # Load R_p with the pairs' output conductance, which the tank sees in parallel
+    set gm [expr {([dict get $result gmn] + [dict get $result gmp]) / 2.0}]
+    set gds [expr {([dict get $result gdsn] + [dict get $result gdsp]) / 2.0}]
+    dict set result rp_loaded [expr {1.0 / (1.0 / $rp + $gds)}]
+    dict set result margin [expr {$gm * [dict get $result rp_loaded]}]
+    dict set result margin_without_gds [expr {$gm * $rp}]
     return $result
 }

@@ -1,7 +1,7 @@
 # Core sizing study
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach part {corner_header frequency} {
+foreach part {corner_header frequency study_procedures} {
     source [file join $root sizing $part.tcl]
 }
 source [file join $root benches tuning.tcl]
@@ -13,8 +13,7 @@ proc refuse {message} {
 
 # Read the options
 set options [dict create -core cells/vco_core.spice -coil {-turns 3 -outer 410 -width 25 -spacing 2 -shunt 1} \
-    -map {} -extra {} -corners {tt ss ff} -jobs 2 -out build/study/base -stop 120 \
-    -options {}]
+    -map {} -extra {} -corners {tt ss ff} -jobs 2 -out build/study/base -options {} -timeout 1800]
 if {[llength $argv] % 2} { refuse "options come in pairs: [join [dict keys $options] {, }]" }
 foreach {key value} $argv {
     if {![dict exists $options $key]} { refuse "unknown option '$key' (known: [join [dict keys $options] {, }])" }
@@ -22,7 +21,10 @@ foreach {key value} $argv {
 }
 dict with options {}
 if {![string is integer -strict ${-jobs}] || ${-jobs} < 1} { refuse "-jobs '${-jobs}' is not a count" }
-if {![string is double -strict ${-stop}] || ${-stop} < 60} { refuse "-stop '${-stop}' ns leaves no settled window" }
+if {![string is integer -strict ${-timeout}] || ${-timeout} < 1} { refuse "-timeout '${-timeout}' is not a count of seconds" }
+foreach tool {ngspice timeout} {
+    if {[auto_execok $tool] eq ""} { refuse "no $tool on the path" }
+}
 if {[llength ${-map}] % 2} { refuse "-map takes pairs of from and to" }
 set out [file normalize [file join $root ${-out}]]
 file delete -force $out
@@ -53,45 +55,90 @@ set handle [open [file join $out core.spice] w]
 puts $handle $core
 close $handle
 
+# Read the bench, the locked corners and the Kvco step
+if {[catch {
+    set bench [sizing::bench_netlist [file join $root benches startup.sp]]
+    set step [sizing::kvco_step [file join $root benches kvco.sp]]
+    set locked [dict create]
+    foreach corner ${-corners} {
+        dict set locked $corner [sizing::locked_corner [file join $root signoff vco.limits.toml] $corner]
+    }
+} message]} {
+    refuse $message
+}
+
 # Write one deck a corner, sub-band and control point
 set points {lo mm mp hi}
 set runs {}
+set includes [list [file join $out coil.spice] [file join $out core.spice]]
 foreach corner ${-corners} {
-    if {[catch {sizing::corner_header $corner} header]} { refuse $header }
-    set vdd [sizing::corner_value $corner vdd]
-    set mid [expr {$vdd / 2.0}]
-    set controls [dict create lo 0.3 mm [expr {$mid - 0.1}] mp [expr {$mid + 0.1}] hi [expr {$vdd - 0.3}]]
+    set params [dict get $locked $corner params]
+    set mid [dict get $params vctrl_mid]
+    set controls [dict create lo [dict get $params vctrl_lo] mm [expr {$mid - $step}] mp [expr {$mid + $step}] \
+        hi [dict get $params vctrl_hi]]
+    puts [format "study: %s takes the bench conditions of locked corner %s, vctrl %s V" $corner \
+        [dict get $locked $corner source] [join [lmap point $points { format %.3f [dict get $controls $point] }] {, }]]
     for {set band 0} {$band <= 4} {incr band} {
-        set bits {}
-        for {set k 3} {$k >= 0} {incr k -1} { lappend bits [expr {$k < $band ? "on" : "0"}] }
         foreach point $points {
             set name ${corner}_${band}_$point
+            set vctrl [format %.10g [dict get $controls $point]]
+            if {[catch {sizing::study_deck $bench [dict get $locked $corner] $band $vctrl $includes ${-options}} deck]} {
+                refuse $deck
+            }
             file mkdir [file join $out $name]
-            set deck [join [list "* study $name" $header \
-                ".include [file join $out coil.spice]" ".include [file join $out core.spice]" \
-                ".param ramp=10n iref=50u cload=50f kick=1e-16" \
-                "Xdut vdd 0 outp outn vc [join $bits] ibias vco_core" "Xcoil outp outn coil" \
-                "Vdd vdd 0 PWL(0 0 {ramp} {vdd})" "Iref vdd ibias PWL(0 0 {ramp} {iref})" \
-                "Von on 0 PWL(0 0 {ramp} {vdd})" "Vc vc 0 [dict get $controls $point]" \
-                "Clp outp 0 {cload}" "Cln outn 0 {cload}" \
-                "Ik outp outn PULSE(0 {kick / 100p} {ramp} 1p 1p 100p 1)" \
-                [expr {${-options} eq "" ? "" : ".options ${-options}"}] \
-                .control "set num_threads=1" "tran 20p ${-stop}n" "let vd = v(outp) - v(outn)" \
-                "wrdata wave.txt vd" "meas tran idd avg i(vdd) from=[expr {${-stop} - 20}]n to=${-stop}n" \
-                .endc .end] \n]
             set handle [open [file join $out $name run.sp] w]
-            puts $handle $deck
+            puts -nonewline $handle $deck
             close $handle
-            lappend runs [list $corner $band $point [dict get $controls $point] $name]
+            lappend runs [list $corner $band $point $vctrl $name]
         }
     }
 }
 
-# Run them side by side, one ngspice thread each
-puts "study: [llength $runs] runs in $out, ${-jobs} at a time"
-set names [lmap run $runs { lindex $run 4 }]
+# Start one run in its folder, one ngspice thread each
+proc launch {} {
+    global queue running out
+    if {[llength $queue] == 0} { return }
+    set name [lindex $queue 0]
+    set queue [lrange $queue 1 end]
+    set script {cd "$1" && exec timeout "$2" ngspice -b run.sp > run.log 2>&1}
+    set channel [open |[list sh -c $script sh [file join $out $name] $::time_limit] r]
+    fconfigure $channel -blocking 0
+    fileevent $channel readable [list finish $channel $name]
+    incr running
+}
+
+# Record a finished run's exit status and start the next
+proc finish {channel name} {
+    global running exits
+    read $channel
+    if {![eof $channel]} { return }
+    fconfigure $channel -blocking 1
+    set status 0
+    if {[catch {close $channel} message options]} {
+        set code [dict get $options -errorcode]
+        switch -- [lindex $code 0] {
+            CHILDSTATUS { set status [lindex $code 2] }
+            CHILDKILLED { set status "killed by [lindex $code 2]" }
+            default { set status "unknown ($message)" }
+        }
+        if {$status eq "124"} { set status "124, over ${::time_limit} s" }
+    }
+    dict set exits $name $status
+    incr running -1
+    puts "study: $name done ([dict size $exits] of $::total)"
+    launch
+}
+
+# Run them side by side
+set time_limit ${-timeout}
+set queue [lmap run $runs { lindex $run 4 }]
+set total [llength $queue]
+set running 0
+set exits [dict create]
+puts "study: $total runs in $out, ${-jobs} at a time"
 set start [clock milliseconds]
-catch {exec sh -c "printf '%s\\n' \"\$@\" | xargs -P ${-jobs} -I @ sh -c 'cd $out/@ && ngspice -b run.sp > run.log 2>&1'" sh {*}$names}
+for {set count 0} {$count < ${-jobs}} {incr count} { launch }
+while {$running > 0} { vwait running }
 puts "study: ran in [expr {([clock milliseconds] - $start) / 1000}] s wall time"
 
 # Format a figure, or a dash for one that was not measured
@@ -100,57 +147,61 @@ proc shown {value pattern} {
     return [format $pattern $value]
 }
 
-# The least or greatest of the measured values, with a count of the missing ones
-proc extreme {which values pattern} {
-    set known [lsearch -all -inline -not -exact $values {}]
-    set missing [expr {[llength $values] - [llength $known]}]
-    if {[llength $known] == 0} { return "- (none measured)" }
-    set text [format $pattern [tcl::mathfunc::$which {*}$known]]
-    if {$missing} { append text " ($missing not measured)" }
-    return $text
+# Pick the least or greatest, or say how many are missing
+proc picked {which values pattern} {
+    if {[catch {sizing::extreme $which $values} value]} {
+        return "- ([string range $value 8 end])"
+    }
+    return [format $pattern $value]
 }
 
 # Measure every run
-set failed 0
+set failed {}
 set table [dict create]
 foreach run $runs {
-    lassign $run corner band point control name
+    lassign $run corner band point vctrl name
     set folder [file join $out $name]
-    set handle [open [file join $folder run.log] r]
-    set log [read $handle]
-    close $handle
-    set wave [file join $folder wave.txt]
-    set row [dict create f {} amplitude {} settle {} idd {}]
-    if {[regexp {Timestep too small|simulation\(s\) aborted|\nError} $log]} {
-        puts "study: $name failed in ngspice"
-        incr failed
-    } elseif {[catch {
-        dict set row f [expr {[sizing::crossing_frequency_file $wave [expr {(${-stop} - 30) * 1e-9}]] / 1e6}]
+    set row [dict create f {} amplitude {} settle {} idd {} vctrl {} state {}]
+    set reason [sizing::run_failure $folder [dict get $exits $name]]
+    if {$reason eq "" && [catch {
+        set handle [open [file join $folder run.log] r]
+        set log [read $handle]
+        close $handle
+        foreach {key pattern} {idd {\midd\s*=\s*(\S+)} vctrl_used {\mvctrl_used\s*=\s*(\S+)}} {
+            if {![regexp $pattern $log - value] || ![string is double -strict $value]} { error "no $key in the log" }
+            set $key $value
+        }
+        if {abs($vctrl - $vctrl_used) > 1e-6} { error "vctrl ran at $vctrl_used V instead of $vctrl V" }
+        dict set row vctrl $vctrl_used
+        dict set row idd [expr {-1000 * $idd}]
+        set wave [file join $folder wave.txt]
+        dict set row f [expr {[sizing::crossing_frequency_file $wave [expr {[dict get $bench stop] - 30e-9}]] / 1e6}]
         set envelope [envelope::measure_file $wave]
         dict set row amplitude [dict get $envelope amplitude_v]
         dict set row settle [dict get $envelope settle_ns]
-        if {![regexp {idd\s*=\s*(\S+)} $log - idd]} { error "no supply current in the log" }
-        dict set row idd [expr {-1000 * $idd}]
+        if {[dict exists $envelope state]} { dict set row state [dict get $envelope state] }
     } message]} {
-        puts "study: $name: $message"
-        incr failed
+        set reason $message
     }
+    if {$reason ne ""} { lappend failed "$name: $reason" }
     dict set table $corner $band $point $row
-    puts [format "%-3s sub-band %d %-2s vctrl %4.2f V: f %s MHz, amplitude %s V, settle %s ns, idd %s mA" \
-        $corner $band $point $control [shown [dict get $row f] %7.1f] [shown [dict get $row amplitude] %5.3f] \
-        [shown [dict get $row settle] %5.1f] [shown [dict get $row idd] %5.3f]]
+    set state [dict get $row state]
+    puts [format "%-7s sub-band %d %-2s vctrl %5.3f V: f %s MHz, amplitude %s V, settle %s ns%s, idd %s mA%s" \
+        $corner $band $point $vctrl [shown [dict get $row f] %7.1f] [shown [dict get $row amplitude] %5.3f] \
+        [shown [dict get $row settle] %5.1f] [expr {$state in {settled {}} ? "" : " ($state)"}] \
+        [shown [dict get $row idd] %5.3f] [expr {$reason eq "" ? "" : ", failed: $reason"}]]
 }
 
 # Sum up each corner with the band bench's own figures
-proc frequency {corner band point} {
-    return [dict get $::table $corner $band $point f]
+proc figure {corner band point key} {
+    return [dict get $::table $corner $band $point $key]
 }
 foreach corner ${-corners} {
     set bands [dict create]
     set missing 0
     for {set band 0} {$band <= 4} {incr band} {
         foreach end {lo hi} {
-            set f [frequency $corner $band $end]
+            set f [figure $corner $band $end f]
             if {$f eq ""} { incr missing; continue }
             dict set bands $band $end [expr {$f * 1e6}]
         }
@@ -165,34 +216,40 @@ foreach corner ${-corners} {
             [dict get $figures least_overlap_mhz] [dict get $figures least_step_mhz]]
     }
 
+    # Take Kvco over the control voltages that the runs used
     set slopes {}
     for {set band 0} {$band <= 4} {incr band} {
-        set below [frequency $corner $band mm]
-        set above [frequency $corner $band mp]
-        if {$below eq "" || $above eq ""} {
+        if {[catch {sizing::study_kvco [figure $corner $band mm f] [figure $corner $band mm vctrl] \
+                [figure $corner $band mp f] [figure $corner $band mp vctrl]} slope]} {
             lappend slopes -
         } else {
-            lappend slopes [format %.1f [tuning::kvco [expr {$below * 1e6}] [expr {$above * 1e6}] 0.2]]
+            lappend slopes [format %.1f $slope]
         }
     }
+
     set amplitudes {}
     set settles {}
     set currents {}
+    set unsettled 0
     foreach band {0 4} {
         foreach point $points {
-            lappend amplitudes [dict get $table $corner $band $point amplitude]
-            lappend settles [dict get $table $corner $band $point settle]
+            lappend amplitudes [figure $corner $band $point amplitude]
+            lappend settles [figure $corner $band $point settle]
+            if {[figure $corner $band $point state] ni {settled {}}} { incr unsettled }
         }
     }
     dict for {band row} [dict get $table $corner] {
         dict for {point values} $row { lappend currents [dict get $values idd] }
     }
     puts [format "%s: kvco %s MHz/V (sub-bands 0 to 4), sub-band 4 at vctrl_lo %s V and %s ns" \
-        $corner [join $slopes {, }] [shown [dict get $table $corner 4 lo amplitude] %.3f] \
-        [shown [dict get $table $corner 4 lo settle] %.1f]]
-    puts [format "%s: least amplitude %s V, longest settling %s ns (sub-bands 0 and 4), most current %s mA" \
-        $corner [extreme min $amplitudes %.3f] [extreme max $settles %.1f] [extreme max $currents %.3f]]
+        $corner [join $slopes {, }] [shown [figure $corner 4 lo amplitude] %.3f] [shown [figure $corner 4 lo settle] %.1f]]
+    puts [format "%s: least amplitude %s V, longest settling %s ns, %d of %d runs not settled (sub-bands 0 and 4), most current %s mA" \
+        $corner [picked min $amplitudes %.3f] [picked max $settles %.1f] $unsettled [llength $settles] [picked max $currents %.3f]]
 }
-if {$failed} {
-    refuse "$failed of [llength $runs] runs gave no figures"
+
+# Fail after the table when any run gave no figures
+if {[llength $failed]} {
+    foreach line $failed { puts "study: failed $line" }
+    refuse "[llength $failed] of [llength $runs] runs gave no figures"
 }
+puts "study: all [llength $runs] runs gave figures"

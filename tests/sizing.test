@@ -3,7 +3,7 @@
 package require tcltest
 namespace import tcltest::*
 source [file join [file dirname [info script]] helpers.tcl]
-foreach name {corner_header spice_run amplitude margin kvco bank_tiling} {
+foreach name {corner_header spice_run amplitude margin kvco bank_tiling study_procedures core_margin} {
     source [file join $::project sizing $name.tcl]
 }
 
@@ -224,11 +224,60 @@ test sizing-margin-spice {Re(Y) across outp and outn at 10 MHz is -(gmn + gmp)/2
     set expected [expr {-([dict get $pair gmn] + [dict get $pair gmp]) / 2.0 + ([dict get $pair gdsn] + [dict get $pair gdsp]) / 2.0}]
     puts [format "sizing margin ss: gmn %.4g S, gmp %.4g S, gdsn %.4g S, gdsp %.4g S, tail %.3f V, margin %.3f at 150 ohm" \
         [dict get $pair gmn] [dict get $pair gmp] [dict get $pair gdsn] [dict get $pair gdsp] [dict get $pair v_tail] [dict get $pair margin]]
+    set gm [expr {([dict get $pair gmn] + [dict get $pair gmp]) / 2.0}]
+    set gds [expr {([dict get $pair gdsn] + [dict get $pair gdsp]) / 2.0}]
+    puts [format "sizing margin ss: %.3f without the output conductance" [dict get $pair margin_without_gds]]
     list [sizing_within "Re(Y) at 10 MHz" [dict get $values g] $expected 15] \
         [sizing_within "tail voltage, .ac deck against margin" [dict get $values v_op_tail] [dict get $pair v_tail] 1] \
-        [expr {abs([dict get $pair margin] - ([dict get $pair gmn] + [dict get $pair gmp]) * 75) < 1e-9}] \
+        [expr {abs([dict get $pair margin] - $gm / (1 / 150.0 + $gds)) < 1e-9 && abs([dict get $pair margin_without_gds] - $gm * 150) < 1e-9}] \
         [expr {abs([dict get $pair gmn_a] / [dict get $pair gmn_b] - 1) < 1e-3 && [dict get $pair width_n] == 120 && [dict get $pair width_p] == 240}]
 } -result {1 1 1 1}
+
+test sizing-margin-sign {a margin 2 % over 1 gives Re(Y) < 0 with R_p across the ss pair, and 2 % under it Re(Y) > 0} -body {
+    # Find the R_p of a margin of exactly 1, where gm / 2 = 1 / R_p + gds / 2
+    set pair [sizing::margin ss 150]
+    set gm [expr {([dict get $pair gmn] + [dict get $pair gmp]) / 2.0}]
+    set gds [expr {([dict get $pair gdsn] + [dict get $pair gdsp]) / 2.0}]
+    set unity [expr {1.0 / ($gm - $gds)}]
+    set above [dict get [sizing::margin ss [expr {$unity * 1.02}]] margin]
+    set below [dict get [sizing::margin ss [expr {$unity / 1.02}]] margin]
+    set body [list $::pair_includes "Vdd vdd 0 {vdd}"]
+    foreach side {above below} rp [list [expr {$unity * 1.02}] [expr {$unity / 1.02}]] {
+        lappend body "Xn_$side p_$side n_$side t_$side 0 pair_n" "Xp_$side p_$side n_$side vdd 0 pair_p" "It_$side t_$side 0 5m" \
+            "Lt_$side p_$side n_$side 1" "Rp_$side p_$side n_$side $rp" "Iin_$side n_$side p_$side DC 0 AC 1"
+    }
+    lappend body .control "set num_threads=1" "ac lin 1 10e6 10e6"
+    foreach side {above below} {
+        lappend body "let g_$side = real(1 / (v(p_$side) - v(n_$side)))" "print g_$side"
+    }
+    lappend body .endc
+    set values [sizing_deck ss [join $body \n]]
+    puts [format "sizing margin sign ss: R_p %.2f ohm for 1, margin %.4f with Re(Y) %.4g S, margin %.4f with Re(Y) %.4g S" \
+        $unity $above [dict get $values g_above] $below [dict get $values g_below]]
+    list [expr {$above > 1}] [expr {[dict get $values g_above] < 0}] [expr {$below < 1}] [expr {[dict get $values g_below] > 0}]
+} -result {1 1 1 1}
+
+test sizing-core-margin {the core's Re(Y) at ss gives the pair procedure's margin at the same R_p and tail current within 1 %} -body {
+    set core [sizing::core_margin ss]
+    set pair [sizing::margin ss [dict get $core rp] -itail [dict get $core itail] \
+        -nfile [file join $::project cells core_pair_n.spice] -pfile [file join $::project cells core_pair_p.spice]]
+    puts [format "sizing core margin ss: %.1f MHz, Re(Y) %.4g S, R_p %.1f ohm, tail %.3f mA, margin %.3f (%.3f without the output conductance)" \
+        [dict get $core f_mhz] [dict get $core re_y] [dict get $core rp] [expr {[dict get $core itail] * 1e3}] \
+        [dict get $core margin] [dict get $core margin_without_gds]]
+    list [sizing_within "core margin against the pair's" [dict get $core margin] [dict get $pair margin] 1] \
+        [expr {([dict get $core re_y] < 0) == ([dict get $core margin] > 1)}] \
+        [expr {[dict get $core margin_without_gds] > [dict get $core margin]}]
+} -result {1 1 1}
+
+test sizing-core-margin-refusals {an unknown corner or option, a bad sub-band and an empty sweep are refused} -body {
+    list [sizing_refusal {sizing::core_margin} {*usage*}] \
+        [sizing_refusal {sizing::core_margin nokit} {*unknown corner 'nokit'*}] \
+        [sizing_refusal {sizing::core_margin ss -band} {*usage*}] \
+        [sizing_refusal {sizing::core_margin ss -width 2} {*unknown option*}] \
+        [sizing_refusal {sizing::core_margin ss -band 5} {*sub-band '5'*}] \
+        [sizing_refusal {sizing::core_margin ss -to 4e8} {*sweep end 4e8 must be above 5e+08*}] \
+        [sizing_refusal {sizing::core_margin ss -vctrl x} {*control voltage 'x' is not a number*}]
+} -result {refused refused refused refused refused refused refused}
 
 test sizing-margin-narrow {the W/3 pair at ss is printed against the full pair at 3 mA} -body {
     set full [sizing::margin ss 150 -itail 3e-3]
@@ -430,6 +479,133 @@ test sizing-bank-refusals {missing, non-numeric and non-physical inputs and a sw
         [sizing_refusal {sizing::bank_tiling [list tt $good] -margin 5} {*unknown option*}] \
         [sizing_refusal {sizing::bank_tiling [list tt [dict replace $good c_var_lo 1.002e-12]]} {*cannot overlap*}]
 } -result {refused refused refused refused refused refused refused refused refused refused}
+
+# Test the study's procedures
+
+set study_cases [file join $::project tests cases sizing_study]
+
+test sizing-study-extreme {the least and the greatest of unequal values come back in either order} -body {
+    list [sizing::extreme min {0.873 0.985}] [sizing::extreme min {0.985 0.873}] \
+        [sizing::extreme max {53.0 46.9}] [sizing::extreme max {46.9 53.0}] \
+        [sizing::extreme min {1.2 -0.5 0.7}] [sizing::extreme max {4.788 5.194 5.460}]
+} -result {0.873 0.873 53.0 53.0 -0.5 5.460}
+
+test sizing-study-extreme-refusals {a missing, dashed or garbled value, no values and an unknown pick are refused} -body {
+    list [sizing_refusal {sizing::extreme min {0.873 {} 0.985}} {*1 of 3 values not measured*}] \
+        [sizing_refusal {sizing::extreme max {53.0 - 46.9}} {*1 of 3 values not measured*}] \
+        [sizing_refusal {sizing::extreme max {{} 46.9}} {*1 of 2 values not measured*}] \
+        [sizing_refusal {sizing::extreme min {0.873 0.9V}} {*'0.9V' is not a number*}] \
+        [sizing_refusal {sizing::extreme min {0.873 NaN}} {*'NaN' is not a number*}] \
+        [sizing_refusal {sizing::extreme min {}} {*no values*}] \
+        [sizing_refusal {sizing::extreme mean {1 2}} {*min or max*}]
+} -result {refused refused refused refused refused refused refused}
+
+test sizing-study-kvco {Kvco comes from the control voltages that ran, not from a step} -body {
+    list [format %.3f [sizing::study_kvco 946.7 1.4 952.7 1.6]] [format %.3f [sizing::study_kvco 946.7 1.45 952.7 1.6]] \
+        [sizing_refusal {sizing::study_kvco 946.7 1.6 952.7 1.4} {*1.4 V is not above 1.6 V*}] \
+        [sizing_refusal {sizing::study_kvco 946.7 1.5 952.7 1.5} {*1.5 V is not above 1.5 V*}] \
+        [sizing_refusal {sizing::study_kvco 946.7 {} 952.7 1.6} {*vctrl_below is missing*}] \
+        [sizing_refusal {sizing::study_kvco {} 1.4 952.7 1.6} {*f_below is missing*}]
+} -result {30.000 40.000 refused refused refused refused}
+
+test sizing-study-locked {tt, ss and ff take their own locked params and each crossing those of its supply} -body {
+    set limits [file join $::project signoff vco.limits.toml]
+    set found {}
+    foreach corner {tt ss ff ss_cold ff_hot ss_low ff_high} {
+        set locked [sizing::locked_corner $limits $corner]
+        puts "sizing study $corner: [dict get $locked source], [dict get $locked params]"
+        lappend found [dict get $locked source] [dict get $locked params vctrl_mid]
+    }
+    set ss [dict get [sizing::locked_corner $limits ss] params]
+    set equal 1
+    foreach {key value} {vctrl_lo 0.3 vctrl_mid 1.5 vctrl_hi 2.7 iref 50e-6 cload 50e-15 ramp 10e-9 kick 1e-16} {
+        if {[dict get $ss $key] != $value} { set equal 0 }
+    }
+    lappend found $equal [dict size $ss]
+    set case [sizing::locked_corner [file join $study_cases limits_good.toml] ff_hot]
+    lappend found [dict get $case source] [dict get $case params kick] [dict get $case params ramp]
+} -result {tt 1.65 ss 1.5 ff 1.8 ss 1.5 ss 1.5 ss 1.5 ff 1.8 1 7 ss 3e-16 1.1e-8}
+
+test sizing-study-locked-refusals {a missing file or key, garbled values, a repeated key, a wrong corner and an unclear supply are refused} -body {
+    set case [list apply {{name corner} { sizing::locked_corner [file join $::study_cases $name] $corner }}]
+    list [sizing_refusal [list {*}$case none.toml ss] {*no TOML file*}] \
+        [sizing_refusal [list {*}$case limits_no_kick.toml ss] {*params of corner ss*has no kick*}] \
+        [sizing_refusal [list {*}$case limits_no_kick.toml ss_low] {*params of corner ss*has no kick*}] \
+        [sizing_refusal [list {*}$case limits_garbled_value.toml tt] {*line 14 has 'V' after its value*}] \
+        [sizing_refusal [list {*}$case limits_garbled_table.toml tt] {*line 18: an inline table needs a bare key*}] \
+        [sizing_refusal [list {*}$case limits_twice.toml tt] {*gives key temp twice*}] \
+        [sizing_refusal [list {*}$case limits_wrong_temp.toml ss] {*has temp 27.0, but the study's corner table has 85*}] \
+        [sizing_refusal [list {*}$case limits_two_supplies.toml ff_hot] {*found 2*}] \
+        [sizing_refusal [list {*}$case limits_good.toml nokit] {*unknown corner 'nokit'*}] \
+        [expr {[dict get [{*}$case limits_two_supplies.toml ss] source] eq "ss"}]
+} -result {refused refused refused refused refused refused refused refused refused 1}
+
+test sizing-study-kvco-step {the step comes from the Kvco bench's one '.param step' line} -body {
+    set step [sizing::kvco_step [file join $::project benches kvco.sp]]
+    puts "sizing study: the kvco bench steps $step V"
+    list [expr {$step > 0}] [sizing::kvco_step [file join $study_cases kvco_good.sp]]
+} -result {1 0.15}
+
+test sizing-study-kvco-step-refusals {a missing, garbled, doubled, zero or shared step line is refused} -body {
+    set case [list apply {{name} { sizing::kvco_step [file join $::study_cases $name] }}]
+    list [sizing_refusal [list {*}$case none.sp] {*no Kvco bench*}] \
+        [sizing_refusal [list {*}$case kvco_missing.sp] {*found 0*}] \
+        [sizing_refusal [list {*}$case kvco_garbled.sp] {*'0.15v' is not a number*}] \
+        [sizing_refusal [list {*}$case kvco_twice.sp] {*found 2*}] \
+        [sizing_refusal [list {*}$case kvco_zero.sp] {*0 must be above 0*}] \
+        [sizing_refusal [list {*}$case kvco_shared.sp] {*is not '.param step = value'*}]
+} -result {refused refused refused refused refused refused}
+
+test sizing-study-deck {a deck holds the start-up bench's netlist and transient, the locked params, its sub-band and its control voltage} -body {
+    set bench [sizing::bench_netlist [file join $::project benches startup.sp]]
+    set locked [sizing::locked_corner [file join $::project signoff vco.limits.toml] ss_cold]
+    set lines [split [sizing::study_deck $bench $locked 2 1.6 {/study/coil.spice /study/core.spice}] \n]
+    set control [lrange $lines [lsearch $lines .control] end]
+    puts "sizing study deck: '[dict get $bench tran]', '[dict get $bench idd]'"
+    set elements [lsearch -all -inline -not -regexp [dict get $bench lines] {^\s*(\*|$|Xdut\s)}]
+    set found [list [llength $elements] [llength [lmap line $elements { if {$line in $lines} { set line } else continue }]]]
+    lappend found [lsearch -inline -regexp $lines {^Xdut}] [expr {".param vctrl_mid=1.5" in $lines && ".param kick=1e-16" in $lines}] \
+        [expr {"alter [dict get $bench source] dc = 1.6" in $control}] [expr {[dict get $bench tran] in $control && [dict get $bench idd] in $control}] \
+        [expr {[lsearch -regexp $control alterparam] < 0}] \
+        [lsearch -inline -regexp [split [sizing::study_deck $bench $locked 0 0.3 {}] \n] {^Xdut}] \
+        [lsearch -inline -regexp [split [sizing::study_deck $bench $locked 4 0.3 {}] \n] {^Xdut}]
+    set case [sizing::bench_netlist [file join $study_cases startup_good.sp]]
+    lappend found [dict get $case source] [dict get $case control] [dict get $case tran] [format %.3g [dict get $case stop]] [dict get $case window]
+} -result {9 9 {Xdut vdd 0 outp outn vc 0 0 band band ibias vco_core} 1 1 1 1 {Xdut vdd 0 outp outn vc 0 0 0 0 ibias vco_core} {Xdut vdd 0 outp outn vc band band band band ibias vco_core} vcontrol ctl {tran 20p 150n} 1.5e-07 {from=130n to=150n}}
+
+test sizing-study-deck-refusals {a bench without a control block, with split bits, two control sources, its own include, a short core or an unclear transient is refused} -body {
+    set case [list apply {{name} { sizing::bench_netlist [file join $::study_cases $name] }}]
+    set bench [{*}$case startup_good.sp]
+    set locked [sizing::locked_corner [file join $::project signoff vco.limits.toml] tt]
+    list [sizing_refusal [list {*}$case none.sp] {*no start-up bench*}] \
+        [sizing_refusal [list {*}$case startup_no_control.sp] {*no .control block*}] \
+        [sizing_refusal [list {*}$case startup_bits.sp] {*band bits are not all on node band*}] \
+        [sizing_refusal [list {*}$case startup_two_sources.sp] {*one source from ctl to ground, found 2*}] \
+        [sizing_refusal [list {*}$case startup_include.sp] {*supplies its own '.include coil.spice'*}] \
+        [sizing_refusal [list {*}$case startup_short.sp] {*ten ports*}] \
+        [sizing_refusal [list {*}$case startup_two_lengths.sp] {*one form of its 'tran' line, found 2*}] \
+        [sizing_refusal [list {*}$case startup_window.sp] {*do not end one window at the stop time*}] \
+        [sizing_refusal [list {*}$case startup_garbled_time.sp] {*'150x' is not a time*}] \
+        [sizing_refusal {sizing::study_deck $bench $locked 5 1.6 {}} {*sub-band '5'*}] \
+        [sizing_refusal {sizing::study_deck $bench $locked 2 {} {}} {*control voltage is missing*}]
+} -result {refused refused refused refused refused refused refused refused refused refused refused}
+
+test sizing-study-run-failure {a non-zero exit, an error on the log's first or a later line and a missing log or wave fail a run} -body {
+    set found {}
+    foreach {name status} {good 0 good 1 good {killed by SIGKILL} first_line 0 later_line 0 no_wave 0 no_log 0} {
+        set folder [file join $::sizing_dir run_$name]
+        file delete -force $folder
+        file mkdir $folder
+        foreach {from to} {log.txt run.log wave.txt wave.txt} {
+            set source [file join $study_cases runs $name $from]
+            if {[file exists $source]} { file copy $source [file join $folder $to] }
+        }
+        set reason [sizing::run_failure $folder $status]
+        puts "sizing study run $name, exit $status: [expr {$reason eq "" ? "good" : $reason}]"
+        lappend found [expr {$reason eq "" ? "good" : [lindex [split $reason '] 0]}]
+    }
+    set found
+} -result {good {ngspice exit 1} {ngspice exit killed by SIGKILL} {ngspice reported } {ngspice reported } {no wave.txt} {no run.log}}
 
 file delete -force $sizing_dir
 cleanupTests

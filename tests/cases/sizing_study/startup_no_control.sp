@@ -1,0 +1,13 @@
+* startup case: no control block
+
+Xdut vdd 0 outp outn ctl band band band band ibias vco_core
+Xcoil outp outn coil
+Vdd vdd 0 DC {vdd} PWL(0 0 {ramp} {vdd})
+Iref vdd ibias DC {iref} PWL(0 0 {ramp} {iref})
+Vband band 0 DC {vdd * on} PWL(0 0 {ramp} {vdd * on})
+Vcontrol ctl 0 {vctrl_mid}
+.param on = 1
+Ik outp outn PULSE(0 {kick / 100p} {ramp} 1p 1p 100p 1)
+
+
+.end

@@ -37,6 +37,12 @@ All sizes are in um on the 5 nm grid. Each procedure checks its inputs before it
 | `guard_ring kind x0 y0 x1 y1` | a closed tap ring (`p` for P+ substrate, `n` for N+ in its own N-well) with licon, li, mcon and metal 1 along its whole length |
 | `cross_pair kind width length order ?x y?` | a cross-coupled pair in one common-centroid row, with its buses, cross-coupling and rings, and the ports labelled on metal |
 | `via_stack via x0 y0 x1 y1` | a via1 or via2 area with both metals |
+| `tail_mirror count width length ?x y?` | a current mirror of `count` units and one reference unit at the row's centre, with end dummies, tail and vss buses on metal 2 and a P+ ring |
+| `mim_cap side x y` | one cap_mim_m3_1 square, the top plate at (x, y), its met3 bottom plate and the via3 field to a met4 plate |
+| `junction side x y` | one diode_pw2nd_05v5 square contacted up to metal 2, inside a P+ ring |
+| `poly_resistor kind length x y` | an xhigh_po_0p35 or high_po_1p41 resistor of the kit's length l, running up from (x, y), with its contact heads and metal 1 pads |
+| `inverter pwidth nwidth length ?-x -y -mirror?` | a thick-oxide inverter, the pfet in an N-well with its N+ tie ring and the nfet in its P+ ring |
+| `switch_unit side ?-x -y -track -through -labels?` | a switched MIM unit: two MIMs, the 20-finger series switch with end dummies in a P+ ring, the plate shunts, the bias resistors and the two-inverter driver |
 | `order_check order`, `centroid_check order` | the strip roles of an order, and the matched-pair rules |
 
 In an order, `A`, `B` and other capital letters are device fingers and `D` is a dummy, allowed only at the row ends. Neighbouring fingers share a diffusion strip, so a change from one device to another must fall on a source strip. A dummy's gate is tied on li to its outer strip, which is wired to the source. `cross_pair` also needs devices A and B with equal, even finger counts, the same sum of finger positions, and exactly one dummy at each end. Its buses need a finger width of at least 2.1 um, and a finger over 24 um would put the row centre beyond the 15 um latch-up reach of the ring.
@@ -51,9 +57,18 @@ The thick-oxide marker and the implants are not painted as layers of their own. 
 | `pair_p` | PMOS pair, 16 fingers of 15 um per device at L = 0.5 um (240 um), in an N-well with an N+ ring inside and a P+ ring outside | outp outn vdd vss |
 | `core_pair_n` | the VCO core's NMOS pair, 10 fingers per device (150 um), drawn as `pair_n` | outp outn tail vss |
 | `core_pair_p` | the VCO core's PMOS pair, 20 fingers per device (300 um), drawn as `pair_p` | outp outn vdd vss |
-| `vco_core` | schematic only: both core pairs, the 1:100 tail mirror, four switched MIM units and the varactor | vdd vss outp outn vctrl band3 band2 band1 band0 ibias |
+| `tail_mirror` | the core's 1:100 tail mirror of 4/0.5 um units in one row, the reference unit at the centre | ibias tail vss |
+| `switch_unit_1` to `switch_unit_4` | a switched MIM unit with MIM sides of 25.4, 24.9, 24.5 and 23.95 um | outp outn sel vdd vss |
+| `bank` | the four switch units stacked, unit k switched by band[k-1], with met4 and met5 tank buses | outp outn band3 band2 band1 band0 vdd vss |
+| `varactor_unit` | an 84 um square pw2nd junction under its 100 um coupling MIM, with its high_po bias resistor (l = 4.3 um, 1268 ohm at tt) | out vctrl vss |
+| `varactor_bank` | two varactor units mirrored, one on each tank node | outp outn vctrl vss |
+| `vco_core` | schematic only: both core pairs, the 1:100 tail mirror, the bank and the varactor bank | vdd vss outp outn vctrl band3 band2 band1 band0 ibias |
 
 Device A has its drain on `outp` and its gate on `outn`, and device B the reverse. `pair_n` and `pair_p` are the baseline sizes, and the core pairs are the sizes that the sizing study chose. Each cell is built by `cells/NAME.tcl`. The schematics of `pair_n`, `pair_p` and `vco_core` are hand-written; those of the core pairs are typed out by `tclsh cells/pair_netlist.tcl NAME n|p FINGERS`.
+
+## Tank cells
+
+`signoff/bank.toml` signs off the switch units, the bank and the varactor cells: DRC, LVS with ports and sizes, PEX, and two benches on the extracted cells at tt, ss and ff. `switch_ac` drives both top plates of each unit in antiphase, as the tank does, with the unit switched in and out, and prints q_on, c_on_ff, c_off_ff, c_off_wiring_ff and ratio with their errors against the hand formula of `sizing/tank_formula.tcl` (R_on from a DC run of the switch alone, the kit's MIM and junction parameters at the corner, and the plates' wiring read from the extracted netlist). `varactor_ac` prints the varactor's Q at mid-control and Cmax/Cmin against Q = w R_b C_j (1 + C_j / C_MIM) and the kit's junction formula. The figures of the last run are in doc/datasheet_bank.rst, which `make datasheet` writes from the run's post logs.
 
 ## VCO core
 
@@ -65,16 +80,16 @@ which takes about 8 CPU-minutes.
 
 | bench | runs | prints |
 |---|---|---|
-| `startup` | sub-band 4 at mid-control and at `vctrl_lo`, sub-band 0 at mid-control, 120 ns from the supply ramp | amplitude_v, settle_ns, idd_ma, tail_vds_v |
-| `startup_mc` | sub-band 4 at mid-control, 40 mismatch samples at tt | amplitude_v, settle_ns |
+| `startup` | sub-band 4 at mid-control and at `vctrl_lo`, sub-band 0 at mid-control, 300 ns from the supply ramp | amplitude_v, settle_ns, idd_ma, tail_vds_v |
+| `startup_mc` | sub-band 4 at mid-control, 40 mismatch samples at tt, 200 ns | amplitude_v, settle_ns |
 | `band` | every sub-band at `vctrl_lo` and `vctrl_hi`, 50 ns from a preset coil current, with an .ac sweep at the operating point | range_pct, fmin_mhz, fmax_mhz, overlap_mhz, step_mhz, fft_error_pct, lc_error_pct |
-| `kvco` | every sub-band 0.1 V below and above mid-control | kvco_mhz_per_v |
+| `kvco` | every sub-band a step below and above mid-control (`.param step`, 0.1 V) | kvco_mhz_per_v |
 
-The post scripts measure the waveforms with `benches/envelope.tcl` (amplitude and settle time), `sizing/frequency.tcl` (rising zero crossings) and `benches/tuning.tcl` (FFT peak, LC estimate, drift check, band figures and Kvco). The simulated time of each bench is costed in doc/costs.rst.
+The post scripts measure the waveforms with `benches/envelope.tcl` (amplitude and settle time; a run that has not reached a steady oscillation prints the run's length as its settle time and the least peak of its last window as its amplitude, so that a core that never starts still completes its run with failing figures), `sizing/frequency.tcl` (rising zero crossings) and `benches/tuning.tcl` (FFT peak, LC estimate, drift check, band figures and Kvco). The simulated time of each bench is costed in doc/costs.rst.
 
 ## Layout check
 
-`checks/layout_check.tcl` reads each built GDS and measures what RC extraction cannot see. It is described in doc/layout_check.rst and runs as the `layout` bench of `signoff/pair.toml`.
+`checks/layout_check.tcl` reads each built GDS and measures what RC extraction cannot see. It is described in doc/layout_check.rst and runs as the `layout` bench of `signoff/pair.toml` (the pairs and the tail mirror) and of `signoff/bank.toml` (the switch rows and the drivers' tie rings).
 
 ## Repository
 
