@@ -31,19 +31,19 @@ has a layout.
      - high
      - The core is sized at ss in sub-band 4 with the kit's high R and tc1 in the pi model. The VCO uses a coil of 3 whole turns, 400 to 450 um across and 25 to 30 um wide, a tail near 5 mA, an amplitude target of at least 0.7 V at ss and a start-up margin of 1.8 to 2.0 set from the settling row.
      - ``startup`` at ss in sub-band 4 at mid-control and at ``vctrl_lo``, and the sizing tests ``sizing-margin-spice`` and ``sizing-amplitude-spice`` against one ngspice point each
-     - closed on the schematic: ``startup`` at ss gives 0.838 V and 52.5 ns in sub-band 4 at ``vctrl_lo`` with the 3-turn, 410 um coil with the met4 shunt, in runs of 300 ns (doc/reports/sizing.rst)
+     - closed on the schematic: ``startup`` at ss gives 0.839 V and 40.0 ns in sub-band 4 at ``vctrl_lo`` with the 3-turn, 410 um coil with the met4 shunt, in runs of 300 ns (doc/reports/sizing.rst)
    * - DR2
      - A 0.7 pF varactor gives 13 MHz/V in sub-band 4 at tt and 11 MHz/V at ff. The 20 MHz/V floor needs a varactor minimum of about 45 % of the tank capacitance at 1396 MHz for any L, so the whole 948 to 1396 MHz band cannot be reached.
      - high
      - The varactor is sized for at least 24 MHz/V in sub-band 4 at ff with the coupling MIM included. Whole-band coverage stays a stretch row, and the sizing procedure reports the top of the band that is left. Coil loss, bank Con/Coff and switched varactor segments are studied and recorded.
      - ``kvco`` at ff, and the Kvco-floor check in the sizing procedure with tests on both sides of the floor
-     - closed on the schematic: ``kvco`` gives 27.48 MHz/V in sub-band 4 at ff, and ``sizing-kvco-floor`` accepts a floor 0.1 % under the procedure's Kvco and refuses one 0.1 % over it. The band left at tt is 953.01 to 1377.28 MHz (doc/reports/sizing.rst)
+     - closed on the schematic: ``kvco`` gives 27.48 MHz/V in sub-band 4 at ff, and ``sizing-kvco-floor`` accepts a floor 0.1 % under the procedure's Kvco and refuses one 0.1 % over it. The band left at tt is 953.20 to 1360.46 MHz with the drawn junctions of the bank cells (doc/reports/sizing.rst)
    * - DR3
      - With a margin of 2.5 at ss, a pair cut to a third still has a margin of 1.4 to 1.6. It settles in 45 to 60 ns at full amplitude, so the narrow-pair fault is caught only by a weaker design.
      - high
      - The margin is set from the settling row and the Monte Carlo spread, never from the fault. One fault entry is written against settling, and it stays a listed miss if the final margin is above about 2.1.
      - ``narrow_pair`` fault entry, and a sizing test that prints the margin at W/3 at ss
-     - closed on the schematic for the margin: 1.57 at ss in sub-band 4 at ``vctrl_lo``, chosen from ``startup`` (53.0 ns at ss) and ``startup_mc`` (22.9 to 28.9 ns over 40 samples), with 0.66 for the W/3 pair at the 3 mA it can carry. The fault entry waits for the core's layout.
+     - closed on the schematic for the margin: 1.405 at ss in sub-band 4 with the pairs' output conductance counted (1.491 without it), from ``sizing::core_margin ss`` at the core's own R_p of 148.7 ohm, chosen from ``startup`` (52.5 ns at ss) and ``startup_mc`` (22.9 to 28.9 ns over 40 samples) before the bank moved into its cells (40.0 ns and 21.5 to 22.6 ns since), with 0.623 for the W/3 pair at the 3 mA it can carry. The fault entries wait for the core's layout.
    * - DR4
      - An open gate on the largest bank unit turns sub-band 4 into a copy of sub-band 3. fmin rises to 1012 to 1026 MHz and the range stays at 31.9 to 32.5 % with no overlap broken, so the fault fails no row.
      - high
@@ -73,7 +73,7 @@ has a layout.
      - high
      - Tune is split into ``band`` (vctrl low and high) and ``kvco`` (mid plus and minus 0.1 V), both started from an .ic. Start-up ends near 120 ns with a 100 ps kick at the end of the ramp. A post script checks the model, Monte Carlo runs in sub-band 4 only and stays out of the schematic check, and the costed table of runs is kept under 45 minutes on 2 cores.
      - the time of each signoff run in the CI log, and the costed table of runs
-     - closed on the schematic: doc/costs.rst times every bench of ``signoff/vco.toml`` (startup 83.5 to 88.9 s a run of three 300 ns transients, startup_mc 17.6 s a sample of 200 ns, band 23.0 to 24.9 s, kvco 22.5 to 27.4 s), 1075 CPU seconds in all or about 9 minutes on 2 cores. The runs on the extracted core are not timed yet
+     - closed on the schematic: doc/costs.rst times every bench of ``signoff/vco.toml`` and of ``signoff/bank.toml`` (startup 78.6 s a run of three 300 ns transients, startup_mc 17.4 s a sample of 200 ns, band 57.3 s and kvco 52.0 s with ``trtol=1``, the bank benches 2.1 s a corner), 1266 CPU seconds in all or about 11 minutes on 2 cores. One band transient on the core extracted with "c" takes 14.8 s against 7 to 9 s on the schematic; the extracted runs are not in CI yet
    * - DR9
      - The switch unit's .ac bench held one plate at AC ground and drove the other. At tt the formula gives Q 41 (R_on 5.27 ohm, 0.632 pF of MIM in series), but the single-ended drive reads Q 5.6, because the plate shunts of about 211 ohm each then carry current to ground, which they never do at the tank's virtual ground. Con/Coff reads 5.2 against 7.5.
      - high
@@ -109,7 +109,7 @@ has a layout.
      - high
      - Startup also runs in sub-band 4 at ``vctrl_lo`` at every corner, and the amplitude and settling rows are held on the worst run.
      - ``startup`` in sub-band 4 at ``vctrl_lo`` at tt, ss and ff
-     - closed on the schematic: the run at ``vctrl_lo`` is the worst for amplitude and settling at every corner (0.838 V and 52.5 ns at ss against 0.960 V and 46.6 ns at mid-control)
+     - closed on the schematic: the run at ``vctrl_lo`` is the worst for amplitude and settling at every corner (0.839 V and 40.0 ns at ss against 0.962 V and 36.5 ns at mid-control)
    * - R2-3
      - The varactor's inner nodes are biased through resistors behind the MIM and settle in about 120 ns (about 12 pF with 10 kohm), while a run lasts 30 ns. At ff in sub-band 4 with a 1.6 V peak preset, the junctions start about 0.6 V off bias, so Kvco reads about 10 % high (a true 19 MHz/V prints 21) and the overlap is wrong. The FFT check agrees because it reads the same waveform.
      - medium
@@ -121,4 +121,4 @@ has a layout.
      - high
      - The reference current ramps from 0 to 50 uA with the supply in startup and startup_mc, and the mirror gate starts at 0 V.
      - ``settle_ns`` from ``startup`` and ``startup_mc`` with the ramped reference
-     - closed on the schematic: the case held. With the ramped reference and the first tail unit of 8/1 um (800 um2 of tail gate), sub-band 4 at ss had not settled after 120 ns at three of its four control points in the sizing study. The tail unit is now 4/0.5 um with the same W/L, and sub-band 4 settles in 52.5 ns or less at ss
+     - closed on the schematic: the case held. With the ramped reference and the first tail unit of 8/1 um (800 um2 of tail gate), sub-band 4 at ss had not settled after 120 ns at three of its four control points in the sizing study. The tail unit is now 4/0.5 um with the same W/L, and sub-band 4 settles in 40.0 ns or less at ss

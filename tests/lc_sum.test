@@ -41,14 +41,12 @@ proc lc_deck {} {
     set names {}
     foreach unit {1 2 3 4} {
         foreach side {xcp xcn} {
-            lappend names "@c.xdut.xu$unit.$side.c1\[capacitance\]"
+            lappend names "@c.xdut.xb.xu$unit.$side.c1\[capacitance\]"
         }
     }
-    foreach side {xcp xcn} {
-        lappend names "@c.xdut.xv.$side.c1\[capacitance\]"
-    }
-    foreach side {xdp xdn} {
-        lappend names "@d.xdut.xv.$side.dsky130_fd_pr__diode_pw2nd_05v5\[cd\]"
+    foreach side {xp xn} {
+        lappend names "@c.xdut.xv.$side.xc.c1\[capacitance\]"
+        lappend names "@d.xdut.xv.$side.xd.dsky130_fd_pr__diode_pw2nd_05v5\[cd\]"
     }
     foreach {pair path} [list xn cells/core_pair_n.spice xp cells/core_pair_p.spice] {
         set fingers [lc_fingers [file join $::project $path]]
@@ -94,14 +92,14 @@ test lc-sum-tt {C from Im(Y)/w with the branch taken out lies within 10 % of the
     # Bank units in series through their closed switches, and the varactor branches
     set c_bank 0.0
     foreach unit {1 2 3 4} {
-        set c_p [lc_value $values "@c.xdut.xu$unit.xcp.c1\[capacitance\]"]
-        set c_n [lc_value $values "@c.xdut.xu$unit.xcn.c1\[capacitance\]"]
+        set c_p [lc_value $values "@c.xdut.xb.xu$unit.xcp.c1\[capacitance\]"]
+        set c_n [lc_value $values "@c.xdut.xb.xu$unit.xcn.c1\[capacitance\]"]
         set c_bank [expr {$c_bank + 1.0 / (1.0 / $c_p + 1.0 / $c_n)}]
     }
     set c_varactor 0.0
     foreach side {p n} {
-        set c_mim [lc_value $values "@c.xdut.xv.xc$side.c1\[capacitance\]"]
-        set c_junction [lc_value $values "@d.xdut.xv.xd$side.dsky130_fd_pr__diode_pw2nd_05v5\[cd\]"]
+        set c_mim [lc_value $values "@c.xdut.xv.x$side.xc.c1\[capacitance\]"]
+        set c_junction [lc_value $values "@d.xdut.xv.x$side.xd.dsky130_fd_pr__diode_pw2nd_05v5\[cd\]"]
         set c_varactor [expr {$c_varactor + 0.25 / (1.0 / $c_mim + 1.0 / $c_junction)}]
     }
 

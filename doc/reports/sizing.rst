@@ -5,7 +5,8 @@ The VCO core is a complementary cross-coupled pair on a 1:100 NMOS tail mirror, 
 four-unit switched MIM bank and a coupled PN varactor across the tank. It was sized at the
 worst corner of each row: start-up and amplitude at ss in sub-band 4, and the Kvco floor and
 the core current at ff. The sizes below replace the baseline of numtank architecture, sections
-VCO core and Tuning.
+VCO core and Tuning. This report gives you the figures behind each choice and the command that
+made each of them, so that you can repeat any of them.
 
 Chosen design
 -------------
@@ -23,71 +24,124 @@ bank unit k       two cap_mim_m3_1 squares of 25.4, 24.9, 24.5 and 23.95 um (uni
                   the plates to vss, 114 kohm xhigh_po bias resistors to the inverted select,
                   and a two-inverter gate driver
 varactor          two diode_pw2nd_05v5 of 84 by 84 um (7056 um2, 336 um perimeter), each
-                  behind a 100 by 100 um cap_mim_m3_1 and biased from vctrl through a 1 kohm
-                  high_po resistor (1.41 by 4.3 um)
+                  behind a 100 by 100 um cap_mim_m3_1 and biased from vctrl through a
+                  high_po resistor of 1.41 by 4.3 um (1268 ohm at tt, 1470 at ss, 1069 at ff)
 ================  ============================================================================
 
 Each bank unit's shunts hold the capacitor plates at ground while its switch is on. Without
 them the plates float at the tank's common mode, about 1.7 V, where the series switch has
 little gate drive. The varactor's bias resistor is small, so that its inner node follows
-vctrl with a time constant near 30 ns (1 kohm against about 27 pF) instead of several
-microseconds. The junction is drawn as one square,
+vctrl with a time constant near 35 ns (1.27 kohm against about 27 pF) instead of several
+microseconds. The resistor was meant as 1 kohm, but the kit's model of the 4.3 um body with its
+two heads reads 1268 ohm at tt (``varactor_ac`` of ``signoff run signoff/bank.toml``). The junction is drawn as one square,
 because with a long, thin junction the transient stopped at 0.1 V of forward bias on the
 negative peaks at ``vctrl_lo`` (see Simulation notes).
+
+The sizing study
+----------------
+
+You run the sizing study from the project's root with ``tclsh sizing/study.tcl``. It starts the
+core in each of the five sub-bands at four control voltages, at every corner that you give with
+``-corners`` (tt, ss and ff by default), and prints the frequency, amplitude, settle time and
+supply current of each run and the band, Kvco and start-up figures of each corner. Three runs go
+side by side with ``-jobs 3``, each on one ngspice thread.
+
+Every deck is built from the ``startup`` bench. The study keeps the bench's lines before
+``.control``, so the ramp, the reference, the divider load and the kick are the bench's own, and
+it takes the bench's transient (``tran 20p 300n``) and its supply-current window (280 to 300 ns).
+The bits of the sub-band are tied to the bench's band node and the others to ground, and the
+control voltage is set with ``alter`` on the bench's control source. Each run measures the
+control voltage it ran at, and Kvco is taken over those two measured voltages. The mid-control
+points lie the Kvco bench's ``step`` (0.1 V) below and above ``vctrl_mid``.
+
+The bench parameters (``vctrl_lo``, ``vctrl_mid``, ``vctrl_hi``, ``iref``, ``cload``, ``ramp``
+and ``kick``) are read from the locked specification's corner table. The crossings are not in that
+table, so each takes the parameters of the locked corner with the same supply.
+
+=====================================  ===================  =============================
+corner                                 parameters of        control voltages (V)
+=====================================  ===================  =============================
+tt                                     tt                   0.3, 1.55, 1.75, 3.0
+ss, ss_cold, ff_hot, ss_low            ss                   0.3, 1.4, 1.6, 2.7
+ff, ff_high                            ff                   0.3, 1.7, 1.9, 3.3
+=====================================  ===================  =============================
+
+A run fails when ngspice exits with an error or passes the time-out (``-timeout``, 1800 s), when
+any line of its log, the first included, reports an error, when it leaves no wave file, or when
+one of its figures cannot be read. The study prints the whole table first and then exits with
+status 1. A run whose envelope has not settled still counts as measured, with the run's length
+(300 ns) as its settle time.
 
 Start-up and amplitude
 ----------------------
 
-``signoff run signoff/vco.toml`` holds vco_core's schematic to the start-up rows. The
-``startup`` bench starts the core three times at each corner, in sub-band 4 at mid-control, in
-sub-band 4 at ``vctrl_lo`` and in sub-band 0 at mid-control. The supply, the 50 uA reference
-and the band bits ramp together from 0 V over 10 ns. The settle time is the first time at
-which the envelope reaches 90 % of its final value, counted from t = 0.
+These figures come from ``tclsh sizing/study.tcl -jobs 3 -out build/study/base``. All 60 runs gave
+figures, and the envelope measurement found every one of them settled. The amplitude and the
+settle time cover sub-bands 0 and 4 at all four control voltages, and the current covers all 20
+runs of a corner.
 
-======  ===================  ===================  =============  ==============
-corner  least amplitude (V)  longest settle (ns)  most idd (mA)  tail_vds_v (V)
-======  ===================  ===================  =============  ==============
-tt      1.576                28.2                 5.194          0.752
-ss      0.873                53.0                 4.788          0.501
-ff      2.298                19.3                 5.460          1.013
-======  ===================  ===================  =============  ==============
+======  ===================  ===================  =============
+corner  least amplitude (V)  longest settle (ns)  most idd (mA)
+======  ===================  ===================  =============
+tt      1.548                28.1                 5.107
+ss      0.838                52.5                 4.669
+ff      2.286                19.3                 5.416
+======  ===================  ===================  =============
 
-The least amplitude and the longest settle come from the run at ``vctrl_lo`` at every corner,
-which is the worst case. At ss that run gives 0.873 V and 53.0 ns, against 0.985 V and 46.9 ns
-at mid-control. The amplitude meets the 0.7 V target of the study and the 0.6 V limit. The
-most current is at ff in sub-band 4 at ``vctrl_lo`` and stays under 6 mA with the reference
-included. The ``startup_mc`` bench gives 1.559 to 1.799 V (sigma 0.068 V) and 22.9 to 28.9 ns
-(sigma 1.40 ns) over 40 mismatch samples at tt in sub-band 4 at mid-control.
+The least amplitude and the longest settle come from sub-band 4 at ``vctrl_lo`` at every corner.
+At ss that run gives 0.838 V and 52.5 ns, against 0.953 V and 46.9 ns at 1.4 V. These are the
+figures that ``signoff run signoff/vco.toml`` gives for the same run of the ``startup`` bench at
+ss. The amplitude meets the 0.7 V target of the study and the 0.6 V limit, and the most current
+(ff, sub-band 4 at ``vctrl_lo``) stays under 6 mA with the reference included. The runs last
+300 ns, because the supply ramp lifts the varactor's inner nodes through their MIMs, and the
+amplitude falls with them as they discharge through the bias resistors.
 
-The tail drain sits at 0.50 V at the DC point at ss. An ngspice operating point of the
-schematic at ss in sub-band 4 at ``vctrl_lo`` gives the tail device a vdsat of 0.23 V there, so
-it stays in saturation with 0.27 V to spare. No row holds this figure.
+Over 40 mismatch samples at tt in sub-band 4 at mid-control, the ``startup_mc`` bench of the same
+``signoff run`` gives 1.540 to 1.783 V (sigma 0.068 V) and 22.9 to 28.9 ns (sigma 1.39 ns). The
+figures since the bank moved into its cells are in section Bank and varactor cells.
+
+The tail drain sits at 0.501 V at the DC point at ss in sub-band 4 at ``vctrl_lo``, where
+``sizing::core_margin ss`` gives the tail device a vdsat of 0.232 V. The tail therefore stays in
+saturation with 0.27 V to spare. No row holds this figure.
 
 Start-up margin
 ---------------
 
-The margin (g_mn + g_mp) R_p / 2 at ss is read from ``sizing::margin`` with the pair's gm from
-an ngspice operating point. R_p is the effective value that the amplitude gives,
-0.873 V pi / (4 x 4.510 mA) = 152.0 ohm at ss in sub-band 4 at ``vctrl_lo``, where 4.510 mA is
-the supply current less the reference.
+You get the start-up margin of the whole core from ``sizing::core_margin CORNER`` in tclsh, after
+``source sizing/core_margin.tcl``. It takes the core's operating point in sub-band 4 at
+``vctrl_lo`` and reads Re(Y) across outp and outn at the resonance. With
+g_m = (g_mn + g_mp) / 2 and g_ds = (g_dsn + g_dsp) / 2 summed over each device's fingers,
+Re(Y) = 1/R_p + g_ds - g_m, which gives the tank's own R_p. The margin is
+g_m / (1/R_p + g_ds), so the pairs' output conductance loads the tank, and the core starts
+exactly when the margin is above 1.
 
-The full pair is ``sizing::margin ss 152.0 -itail 4.510e-3 -nfile cells/core_pair_n.spice
--pfile cells/core_pair_p.spice`` in tclsh, and the pair a third as wide is the same call with
-``-narrow 1 -itail 3e-3``.
+======  ======  =========  ======  =======  =====  =========  ======  ===============
+corner  f       Re(Y)      g_m     g_ds     R_p    tail       margin  margin without
+        (MHz)   (mS)       (mS)    (mS)     (ohm)  (mA)               g_ds
+======  ======  =========  ======  =======  =====  =========  ======  ===============
+tt      950.0   -6.927     12.099  0.492    213.7  4.571      2.339   2.585
+ss      888.0   -2.891     10.029  0.413    148.7  4.147      1.405   1.491
+ff      1023.6  -11.630    15.218  0.599    334.7  4.969      4.242   5.093
+======  ======  =========  ======  =======  =====  =========  ======  ===============
 
-==============  ============  ============  ======
-pair            g_mn (mS)     g_mp (mS)     margin
-==============  ============  ============  ======
-full            11.11         9.57          1.57
-a third wide    4.61          4.05          0.66
-==============  ============  ============  ======
+The pair procedure gives the same margin at ss. ``sizing::margin ss 148.7 -itail 4.147e-3 -nfile
+cells/core_pair_n.spice -pfile cells/core_pair_p.spice`` biases the pair cells alone with an ideal
+tail, and the pair a third as wide is the same call with ``-narrow 1 -itail 3e-3``.
 
-The margin of 1.57 is below the baseline's 1.8 to 2.0. It was chosen from the settling row,
-which is met with 47 ns to spare at ss, and from the Monte Carlo spread of 6 ns over 40
-samples, because every added finger lowers the top of the band. A pair a third as wide cannot
-carry 4.5 mA at ss above ground (``sizing::margin`` refuses it), and at the 3 mA that it can
-carry its margin is 0.66, so it does not start. The narrow-pair fault will therefore be caught
-once the core's layout exists.
+=============  =========  =========  ==========  ==========  ======  ===================
+pair           g_mn (mS)  g_mp (mS)  g_dsn (mS)  g_dsp (mS)  margin  margin without g_ds
+=============  =========  =========  ==========  ==========  ======  ===================
+full           10.78      9.28       0.431       0.394       1.405   1.491
+a third wide   4.61       4.05       0.222       0.234       0.623   0.644
+=============  =========  =========  ==========  ==========  ======  ===================
+
+The margin of 1.405 at ss is below the baseline's 1.8 to 2.0. It was chosen from the settling row,
+which is met with 47.5 ns to spare at ss, and from the Monte Carlo spread of 6 ns over 40 samples,
+because every added finger lowers the top of the band. An earlier margin of 1.57 left out the
+output conductance and took R_p as 152.0 ohm from the amplitude, which already holds the pairs'
+large-signal loss. A pair a third as wide cannot carry the core's 4.15 mA at ss above ground
+(``sizing::margin`` refuses it), and at the 3 mA that it can carry its margin is 0.62, so it does
+not start. The narrow-pair fault will therefore be caught once the core's layout exists.
 
 Kvco and the band
 -----------------
@@ -121,71 +175,73 @@ at ff it moves up to 1016.26 to 1453.71 MHz and misses the bottom by 68.26 MHz. 
 rows ``band_low`` and ``band_high`` are therefore missed at every corner, by the small margins
 above at tt. No corner lies wholly outside the band.
 
-The sizing study (``tclsh sizing/study.tcl -jobs 8 -out build/study/base``) reads the same
-points from the last 30 ns of 120 ns start-up runs, and its frequencies run up to 1.1 % higher
-at ``vctrl_lo`` (899.0 against 889.13 MHz at ss in sub-band 4). In a start-up run the supply
-ramp lifts the varactor's inner node through the coupling MIM, and at 120 ns it has not yet
-returned to vctrl. The band bench's deck at ss with point 8 alone and a 150 ns transient reads
-889.73 MHz from 10 to 30 ns, 889.13 MHz from 25 to 50 ns and 888.00 MHz from 130 to 150 ns, so
-the bench's figure lies within 0.13 % of the settled one. The study's table is kept for the
-comparison with the attempts below, which it also made.
+The sizing study reads the same points from the last 30 ns of its 300 ns start-up runs
+(``tclsh sizing/study.tcl -jobs 3 -out build/study/base``). Its band edges lie within 0.35 % of
+the band bench's, and its Kvco is 0.4 to 2.4 % higher. Note that the study's runs start from the
+supply ramp and the bench's from the operating point with a preset coil current.
 
 ======  ================  =========  ===================  ================  ============
 corner  study band (MHz)  range (%)  least overlap (MHz)  least step (MHz)  Kvco (MHz/V)
 ======  ================  =========  ===================  ================  ============
-tt      957.2 to 1379.1   36.1       43.5                 57.2              28.7 to 61.3
-ss      899.0 to 1311.8   37.3       35.8                 56.8              30.0 to 65.0
-ff      1017.6 to 1454.4  35.3       51.0                 58.6              27.2 to 57.4
+tt      949.7 to 1376.3   36.7       50.5                 57.1              30.1 to 64.3
+ss      888.1 to 1305.9   38.1       45.4                 56.4              32.4 to 70.3
+ff      1014.1 to 1453.7  35.6       54.4                 58.6              27.8 to 58.6
 ======  ================  =========  ===================  ================  ============
 
 Attempts
 --------
 
-Each lever was tried on the chosen design with ``sizing/study.tcl`` and one change, under the
-name given (``-out build/study/NAME``). Amplitude and settle are for ss in sub-band 4 at
-``vctrl_lo``, and a dash means that the run did not settle within 120 ns or did not finish.
+Each lever was tried on the chosen design with one change, with
+``tclsh sizing/study.tcl -jobs 2 -out build/study/NAME`` and the option given below. The amplitude
+and the settle time are for ss in sub-band 4 at ``vctrl_lo``. A dash means that the run gave no
+figure, and the last column lists the runs that stopped on a time step too small. The study
+exits with status 1 for each lever with such a run.
 
-===============  ================================  ================  ===============  ===================  =================
-name             change                            tt band (MHz)     range at tt (%)  amplitude at ss (V)  settle at ss (ns)
-===============  ================================  ================  ===============  ===================  =================
-base             the chosen design                 957.2 to 1379.1   36.1             0.873                53.0
-noshunt          coil without the met4 shunt       953.3 to 1394.5   37.6             \-                   \-
-wide             coil traces 30 um wide            1032.0 to 1482.6  35.8             0.886                53.1
-d450             coil 450 um across                878.7 to 1262.2   35.8             0.970                48.5
-switch200        bank switches 200 um              958.1 to 1403.5   37.7             0.785                59.5
-switch200_wider  switches 200 um, units 3 % wider  \- to 1403.4      \-               0.743                64.9
-switch800        bank switches 800 um              956.8 to 1339.1   33.3             0.921                50.2
-segments         switched varactor segment         992.9 to 1587.0   46.1             \-                   \-
-===============  ================================  ================  ===============  ===================  =================
+===============  ================================  ================  =========  =========  ========  =========================
+name             change                            tt band (MHz)     range at   amplitude  settle    runs stopped (all at
+                                                                     tt (%)     at ss (V)  at ss     ``vctrl_lo``)
+                                                                                           (ns)
+===============  ================================  ================  =========  =========  ========  =========================
+base             the chosen design                 949.7 to 1376.3   36.7       0.838      52.5      none
+noshunt          coil without the met4 shunt       \- to 1391.4      \-         \-         \-        tt sub-band 3
+wide             coil traces 30 um wide            1023.9 to 1479.7  36.4       0.851      52.6      none
+d450             coil 450 um across                871.9 to 1259.7   36.4       0.932      48.0      ss and ff sub-band 1
+switch200        bank switches 200 um              950.6 to 1400.3   38.3       0.754      58.9      ss sub-band 1
+switch200_wider  switches 200 um, units 3 % wider  \- to 1400.3      \-         0.713      64.2      tt sub-band 4, ss
+                                                                                                     sub-band 1
+switch800        bank switches 800 um              949.3 to 1336.9   33.9       0.883      49.7      ss sub-band 1
+===============  ================================  ================  =========  =========  ========  =========================
 
-Lower-loss coil. The met4 shunt is what lets the core start at ss. Without it (``-coil "-turns
-3 -outer 410 -width 25 -spacing 2 -shunt 0"``) sub-band 4 does not oscillate at ss at
-``vctrl_lo`` and has not settled at mid-control after 120 ns. At tt its amplitude there falls
-from 1.576 to 1.084 V. Wider traces lower L to 3.93 nH, which moves the band up by 74.8 MHz at
-the bottom and 103.5 MHz at the top at tt, and buys 1.5 % of amplitude at ss. A 450 um coil
-(5.35 nH) gains 11 % of amplitude but moves the band down by 78.5 to 116.9 MHz, and its run at
-ff in sub-band 1 at ``vctrl_lo`` stopped on a time step too small. Both would need the bank and
-the varactor scaled by 1/L to return to the band, so the 410 um, 25 um coil with the shunt was
-kept.
+Lower-loss coil. The met4 shunt is what lets the core start at ss. Without it (``-coil "-turns 3
+-outer 410 -width 25 -spacing 2 -shunt 0"``) sub-band 4 at ss does not start at ``vctrl_lo``,
+where 0.010 V is left after 300 ns, and reaches only 0.462 V after 118 ns at 1.4 V. At tt its
+amplitude at ``vctrl_lo`` falls from 1.548 to 1.060 V. Wider traces (``-coil "-turns 3 -outer
+410 -width 30 -spacing 2 -shunt 1"``) lower L from 4.55 to 3.93 nH, which moves the band up by
+74.2 MHz at the bottom and 103.4 MHz at the top at tt, and buys 1.6 % of amplitude at ss. A
+450 um coil (``-outer 450``, 5.35 nH) gains 11 % of amplitude but moves the band down by 77.8 to
+116.6 MHz. Both would need the bank and the varactor scaled by 1/L to return to the band, so the
+410 um, 25 um coil with the shunt was kept.
 
-Higher bank Con/Coff. Halving the switch width (``-map '{w=20 l=0.5 m=20} {w=20 l=0.5
-m=10}'``) halves the off-state drain capacitance. The top of the band rises by 24.4 MHz at tt
-and reaches 1403.5 MHz, and the range grows to 37.7 %. The on-state resistance doubles, so the
-amplitude at ss falls to 0.785 V and settling grows to 59.5 ns. Making every unit 3 % wider as
-well (``switch200_wider``, sides 26.16, 25.65, 25.24 and 24.67 um) moves the bottom down to
-888.0 MHz at ss, but the run at tt in sub-band 4 at ``vctrl_lo`` stopped on a time step too
-small, and the amplitude at ss falls to 0.743 V. Doubling the width lowers the top by 40.0 MHz.
-The 400 um switch was kept, because it is the widest of the three that still leaves the top
-near the band, and because the narrower switches bring the run at ``vctrl_lo`` closer to the
-forward-bias failure of the Simulation notes.
+Higher bank Con/Coff. Halving the switch width (``-map '{w=20 l=0.5 m=20} {w=20 l=0.5 m=10}'``)
+halves the off-state drain capacitance. The top of the band rises by 24.0 MHz at tt and reaches
+1400.3 MHz, and the range grows to 38.3 %. The on-state resistance doubles, so the amplitude at
+ss falls to 0.754 V and settling grows to 58.9 ns. Making every unit 3 % wider as well
+(``switch200_wider``, with ``side=25.4 side=26.16 side=24.9 side=25.65 side=24.5 side=25.24
+side=23.95 side=24.67`` added to the map) moves the bottom at ss from 888.1 down to 877.7 MHz,
+but the amplitude at ss falls to 0.713 V and the run at tt in sub-band 4 at ``vctrl_lo``
+stopped. Doubling the width (``m=40``) lowers the top by 39.4 MHz. The 400 um switch was kept,
+because it is the widest of the three that still leaves the top near the band, and because it
+is the only one of the three whose runs all finished.
 
-Switched varactor segments. A second varactor of half the size, reached through a
-transmission gate (``sizing/levers/varactor_segment.spice``) and closed by band2, raises Kvco
-in sub-bands 3 and 4 by about 31 % and lets the main varactor shrink to 60 %, which lifts the
-top of the band to 1587.0 MHz at tt. The segment's step splits the band between sub-bands 2
-and 3 (an overlap of -35.9 MHz at tt), and the gate's resistance stops sub-bands 3 and 4 from
-oscillating at ss at ``vctrl_lo``. The lever was not taken. It would need the bank retiled
-around the segment and a gate whose resistance does not load the tank.
+Switched varactor segments. A second varactor of half the size, reached through a transmission
+gate (``sizing/levers/varactor_segment.spice``) and closed by band2, raises Kvco in sub-bands 3
+and 4 by about 31 % and lets the main varactor shrink to 60 %, which lifts the top of the band
+to 1587.0 MHz at tt (range 46.1 %, from 992.9 MHz). The segment's step splits the band between
+sub-bands 2 and 3 (an overlap of -35.9 MHz at tt), and the gate's resistance stops sub-bands 3
+and 4 from oscillating at ss at ``vctrl_lo``. The lever was not taken. It would need the bank
+retiled around the segment and a gate whose resistance does not load the tank. These figures
+come from the study before it built its decks from the ``startup`` bench, with 120 ns runs, and
+they were not repeated.
 
 The first estimate of numtank architecture asked for a coil Q near 7 at 948 MHz at ss and a
 Con/Coff near 5 for a 30 % range inside 948 to 1396 MHz. The chosen coil has Q 6.9 there
@@ -197,14 +253,52 @@ Tail mirror and the ramped reference
 ------------------------------------
 
 The reference current ramps from 0 to 50 uA with the supply, so the mirror gate starts at 0 V
-and the reference must charge the tail's gate. The first tail unit of 8/1 um (``-corners ss -map``
-on the two mirror lines, ``build/study/tail8x1``) gave a tail gate of 800 um2, and at ss
-sub-band 4 had not settled after 120 ns at three of its four control points. At
-``vctrl_hi``, the one that settled, it took 85.5 ns. The 4/0.5 um unit has the same W/L and a
-quarter of the gate area, and sub-band 4 now settles in 53.0 ns or less at ss. The shorter
-unit carries less current, because its output conductance is higher and its drain sits below
-the reference's. At ss in sub-band 4 at ``vctrl_hi`` the supply current is 4.642 mA against
-5.074 mA with the 8/1 um unit.
+and the reference must charge the tail's gate. The first tail unit of 8/1 um gave a tail gate
+of 800 um2, and at ss sub-band 4 had not settled after 120 ns at three of its four control
+points. At ``vctrl_hi``, the one that settled, it took 85.5 ns. The 4/0.5 um unit has the same
+W/L and a quarter of the gate area, and sub-band 4 now settles in 52.5 ns or less at ss. These
+figures of the 8/1 um unit come from the study before it built its decks from the ``startup``
+bench (120 ns runs, ``-corners ss -map`` on the two mirror lines, ``build/study/tail8x1``), and
+they were not repeated.
+
+Bank and varactor cells
+-----------------------
+
+The bank and the varactor now come from their own cells (``switch_unit_1`` to ``switch_unit_4``,
+``bank``, ``varactor_unit``, ``varactor_bank``, and ``tail_mirror`` for the tail), which
+``cells/vco_core.spice`` includes. The drawing changed the schematic in two ways. Every switch,
+shunt and driver device carries the junction areas and perimeters of its drawn strips, and each
+switch row ends in two dummies of 20/0.5 um whose gate and outer strip sit on vss and whose inner
+strip is plate a (the row has 11 strips on a and 10 on b). The tail mirror gained its six
+dummies and drawn areas in the same way. The table compares ``signoff run signoff/vco.toml``
+before the change (the schematic with its own bank subcircuits) and after it.
+
+=========================================  ========================  ========================
+figure                                     before                    after
+=========================================  ========================  ========================
+band at tt (MHz)                           953.01 to 1377.28         953.20 to 1360.46
+tuning range tt, ss, ff (%)                36.41, 38.13, 35.42       35.21, 36.82, 34.38
+least overlap, least step (MHz)            44.22, 56.67              45.98, 54.41
+Kvco over all corners (MHz/V)              27.48 to 69.03            27.48 to 66.31
+least amplitude (V, ss, sub-band 4 lo)     0.838                     0.839
+longest settle (ns, ss, sub-band 4 lo)     52.5                      40.0
+most core current (mA, ff)                 5.416                     5.427
+startup_mc over 40 samples                 1.540 to 1.783 V,         1.545 to 1.785 V,
+                                           22.9 to 28.9 ns           21.5 to 22.6 ns
+=========================================  ========================  ========================
+
+The drawn off-state junctions lower the top of the band by 1.2 % at tt, and every row still
+holds. The settle time fell because the units are no longer symmetric between outp and outn,
+so the supply ramp itself starts the oscillation with a larger differential step than the
+kick. In a copy of the ss deck with one end dummy moved from plate a to plate b the settle
+time is 43.2 ns, so the unequal plates account for part of the change. The start-up rows are
+therefore held with the drawn asymmetry, and the kick alone is no longer the worst start.
+
+The varactor's bias resistors also load the tank. At tt and mid-control ``varactor_ac`` reads
+Q 69.3 at 4.55 pF and 1172 MHz on the extracted unit, which is about 2.07 kohm from each tank
+node to ground, or 4.1 kohm across the tank. Against the core's own R_p of 148.7 ohm at ss,
+the bias resistors carry about 3.6 % of the tank's loss (the design review, row DR11, puts it
+at about 3.3 kohm for a 1 kohm resistor).
 
 Simulation notes
 ----------------
@@ -216,8 +310,10 @@ um2 with 336 um of perimeter. The ``startup`` bench runs its three cases one aft
 because three copies in one transient share its time step, and at tt the copy at
 ``vctrl_lo`` then stopped at 95 ns.
 
-The option set was chosen from the study's 140 start-up runs at tt, ss, ff and the four
-crossings below (``-corners "tt ss ff ss_cold ff_hot ss_low ff_high" -options OPTIONS``):
+The option set was chosen from 140 start-up runs of the study at tt, ss, ff and the four
+crossings (``-corners "tt ss ff ss_cold ff_hot ss_low ff_high" -options OPTIONS``). These runs
+were made before the study built its decks from the ``startup`` bench, with 120 ns runs, and they
+were not repeated.
 
 =============================================================  ============================
 options                                                        runs stopped on a time step
@@ -228,7 +324,15 @@ options                                                        runs stopped on a
 none (trapezoidal, reltol 1e-3)                                0 of 140
 =============================================================  ============================
 
-Every bench and the study therefore run with ngspice's defaults. Trapezoidal steps at the
+The study therefore runs with ngspice's defaults. The signoff benches add two options (in
+``signoff/vco.toml``) since the bank moved into its cells. The minimum conductance is raised from
+1e-12 to 1e-10 S, because with every source at 0 V at the start of the ramp the plates and
+drivers of the bank units are held only by junctions, and in 4 of 40 mismatch samples the
+initial point put plate a of unit 1 near 250 V, after which the transient crawled for over 20
+minutes. The truncation tolerance is lowered from 7 to 1, because the band run at ss in
+sub-band 1 at ``vctrl_lo`` stopped on a time step too small at the switched-in plate, with or
+without the gmin change. Neither option moves the start-up figures at ss in sub-band 4 at
+``vctrl_lo`` (0.839 V and 40.0 ns with no option, with either and with both). Trapezoidal steps at the
 default tolerance agree with ``reltol=1e-4`` within 0.12 % in frequency and 0.1 % in amplitude,
 while gear reads the band up to 0.7 % lower, because its damping also bends the frequency.
 Forward bias on the negative peaks still occurs at ``vctrl_lo``, so the extracted core must be
@@ -237,31 +341,34 @@ checked for the same failure.
 Crossings
 ---------
 
-``make crossings`` runs the study at the crossings of the specification's ranges outside CI:
-ss transistors cold (``ss_cold``: high R and C, -40 C, 3.0 V), ff transistors hot at the low
-supply (``ff_hot``: low R and C, 85 C, 3.0 V), and passives against transistors (``ss_low``:
-ss with low R and C at 85 C and 3.0 V; ``ff_high``: ff with high R and C at -40 C and 3.6 V).
+``make crossings JOBS=3`` runs the study at the crossings of the specification's ranges outside
+CI: ss transistors cold (``ss_cold``: high R and C, -40 C, 3.0 V), ff transistors hot at the low
+supply (``ff_hot``: low R and C, 85 C, 3.0 V), and passives against transistors (``ss_low``: ss
+with low R and C at 85 C and 3.0 V; ``ff_high``: ff with high R and C at -40 C and 3.6 V). The
+amplitude and settle columns cover sub-bands 0 and 4, and the current column all 20 runs.
 
 ========  ================  =========  ===================  ================  ===================  ===================  =================
 crossing  band (MHz)        range (%)  least overlap (MHz)  least step (MHz)  least amplitude (V)  longest settle (ns)  most current (mA)
 ========  ================  =========  ===================  ================  ===================  ===================  =================
-ss_cold   919.5 to 1325.0   36.1       30.0                 56.2              1.544                32.0                 4.754
-ff_hot    1006.3 to 1425.3  34.5       46.7                 57.1              1.571                29.5                 5.014
-ss_low    959.6 to 1331.4   32.5       51.9                 50.5              1.427                36.3                 4.715
-ff_high   964.7 to 1444.7   39.8       28.8                 64.7              1.889                21.7                 5.748
+ss_cold   910.3 to 1320.3   36.8       38.1                 55.8              1.503                31.8                 4.601
+ff_hot    1002.4 to 1424.3  34.8       50.4                 57.0              1.559                29.5                 4.962
+ss_low    955.3 to 1330.2   32.8       55.8                 50.5              1.412                36.2                 4.667
+ff_high   953.5 to 1440.0   40.6       39.7                 64.4              1.847                21.5                 5.571
 ========  ================  =========  ===================  ================  ===================  ===================  =================
 
-All 80 runs finished and every start-up, tuning and current row holds at every crossing. Kvco
-lies between 23.1 MHz/V (``ff_high``, sub-band 4) and 68.9 MHz/V (``ff_hot``, sub-band 0). The
-thinnest margins are all at ``ff_high``: the overlap of 28.8 MHz, the current of 5.748 mA and
-the Kvco of 23.1 MHz/V, which is under the study's 24 MHz/V target but above the 20 MHz/V limit.
-The crossings are not held in CI, and their frequencies come from the study's start-up runs
-(see above). The amplitude and settle columns cover sub-bands 0 and 4.
+All 80 runs gave figures and settled, and every start-up, tuning and current row holds at every
+crossing in these runs. Kvco lies between 25.0 MHz/V (``ff_high``, sub-band 4) and 70.4 MHz/V
+(``ff_hot``, sub-band 0). The thinnest margins are at ``ff_high``, with the most current of
+5.571 mA and the least Kvco of 25.0 MHz/V, just above the study's 24 MHz/V target. The
+crossings are not held in CI, and their frequencies come from the study's start-up runs.
 
 What is left
 ------------
 
-The core has no layout, so every row is held on the schematic only, and the narrow-pair and
-open-band-gate faults wait for the layout. The Verilog-A model, and with it the
-``model_agreement`` row, is not built. The bank unit's Con/Coff and Q are not yet compared with
-the hand formula, because the bank cells are not built.
+The core is drawn (``cells/vco_core.tcl``) but not yet signed off, so every row is held on the
+schematic only, and the narrow-pair and open-band-gate faults wait for the core's sign-off. The
+Verilog-A model, and with it the ``model_agreement`` row, is not built. The bank unit's Con/Coff
+and Q are compared with the hand formula in ``signoff run signoff/bank.toml`` (doc/datasheet_bank.rst).
+The study's figures in the sections above predate the move of the bank into its cells, and
+the lever maps of section Attempts name text of the old ``cells/vco_core.spice``, so the study
+refuses them today.
