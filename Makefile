@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS := pair_n pair_p core_pair_n core_pair_p tail_mirror \
-	switch_unit_1 switch_unit_2 switch_unit_3 switch_unit_4 bank varactor_unit varactor_bank
+	switch_unit_1 switch_unit_2 switch_unit_3 switch_unit_4 bank varactor_unit varactor_bank vco_core
 CONFIGS := pair bank vco
 PACKAGE := $(wildcard numtank/*.tcl)
 
@@ -31,6 +31,10 @@ build/gds/%.gds: cells/%.tcl $(PACKAGE)
 
 # The varactor bank draws its units with the unit's own script
 build/gds/varactor_bank.gds: cells/varactor_unit.tcl
+
+# The core places the other cells from their GDS
+build/gds/vco_core.gds: build/gds/core_pair_p.gds build/gds/core_pair_n.gds build/gds/tail_mirror.gds \
+	build/gds/bank.gds build/gds/varactor_bank.gds
 
 test: all
 	@unit=0; $(MAKE) --no-print-directory unit || unit=1; \
