@@ -12,7 +12,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 COIL := -turns 3 -outer 410 -width 25 -spacing 2 -shunt 1
 MODELS := build/models/coil.spice
 
-.PHONY: all test unit signoff crossings datasheet clean
+.PHONY: all test unit signoff crossings postlayout datasheet clean
 .DELETE_ON_ERROR:
 
 all: $(GDS) $(MODELS)
@@ -58,6 +58,10 @@ signoff: all
 # Start-up in every sub-band at the crossings of the specification's ranges, outside CI
 crossings: $(MODELS)
 	tclsh sizing/study.tcl -corners "ss_cold ff_hot ss_low ff_high" -jobs $(or $(JOBS),2) -out build/study/crossings
+
+# vco_core on its extracted layout, outside CI
+postlayout: all
+	signoff run signoff/vco_layout.toml
 
 # Bank datasheet from the last bank sign-off run
 datasheet:

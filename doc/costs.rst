@@ -35,6 +35,22 @@ default of 7). The start-up transients grew from 120 ns to 300 ns (startup_mc to
 refuse an envelope that still slopes, because the varactor's inner nodes, lifted through their
 coupling MIMs by the supply ramp, take about 250 ns to discharge through their bias resistors.
 
-These runs are not in CI yet: every bench on the extracted core, and the planted faults of the
-VCO. One band transient of 50 ns at tt in sub-band 0 took 14.8 s on the core extracted with
-"c" against 7 to 9 s on the schematic, and 531 to 614 s with "rc".
+The benches on the extracted core are not in CI yet. ``signoff run signoff/vco_layout.toml``
+(``make postlayout``) runs them on vco_core extracted with "c", and its decks, timed in the same
+way, cost:
+
+=======================================  =====  ==========  ===========
+run                                      count  s each      CPU seconds
+=======================================  =====  ==========  ===========
+startup at tt, ss or ff, extracted       3      241.6       725
+startup_mc sample at tt, extracted       40     73.7        2948
+band at tt, ss or ff, extracted          3      159.2       478
+kvco at tt, ss or ff, extracted          3      154.6       464
+total                                                       4615
+=======================================  =====  ==========  ===========
+
+That is about 38 minutes on 2 cores, which leaves no room for the unit tests, the other
+configurations, DRC and the planted faults within the 60 minutes of CI, so the extracted
+benches must be shortened before ``signoff/vco.toml`` takes the layout. The extracted netlist
+runs 3 to 4 times slower than the schematic, and the 40 start-up samples take two thirds of
+the time. With "rc" one 50 ns transient took 531 to 614 s.

@@ -1,6 +1,6 @@
 # numtank
 
-numtank is a Tcl package for Magic 8.3 that draws the cells an LC oscillator needs on SKY130 thick-oxide devices (nfet_g5v0d10v5 and pfet_g5v0d10v5 at 3.3 V). Every shape is painted with Magic's box and paint commands on the kit's layer types, and no kit generator or kit cell is used. The library is proven by one VCO for the DVB-H local oscillator, 948 to 1396 MHz, which is still being built: its core exists as a schematic held to the start-up rows, and its layout does not exist yet.
+numtank is a Tcl package for Magic 8.3 that draws the cells an LC oscillator needs on SKY130 thick-oxide devices (nfet_g5v0d10v5 and pfet_g5v0d10v5 at 3.3 V). Every shape is painted with Magic's box and paint commands on the kit's layer types, and no kit generator or kit cell is used. The library is proven by one VCO for the DVB-H local oscillator, 948 to 1396 MHz, which is still being built: its core is held to every row on the schematic in CI and is drawn, and the spiral and the whole VCO are not drawn yet.
 
 ## What you need
 
@@ -62,7 +62,7 @@ The thick-oxide marker and the implants are not painted as layers of their own. 
 | `bank` | the four switch units stacked, unit k switched by band[k-1], with met4 and met5 tank buses | outp outn band3 band2 band1 band0 vdd vss |
 | `varactor_unit` | an 84 um square pw2nd junction under its 100 um coupling MIM, with its high_po bias resistor (l = 4.3 um, 1268 ohm at tt) | out vctrl vss |
 | `varactor_bank` | two varactor units mirrored, one on each tank node | outp outn vctrl vss |
-| `vco_core` | schematic only: both core pairs, the 1:100 tail mirror, the bank and the varactor bank | vdd vss outp outn vctrl band3 band2 band1 band0 ibias |
+| `vco_core` | both core pairs, the tail mirror, the bank and the varactor bank, with met4 and met5 tank buses and two met5 coil pads 54 um apart at the top | vdd vss outp outn vctrl band3 band2 band1 band0 ibias |
 
 Device A has its drain on `outp` and its gate on `outn`, and device B the reverse. `pair_n` and `pair_p` are the baseline sizes, and the core pairs are the sizes that the sizing study chose. Each cell is built by `cells/NAME.tcl`. The schematics of `pair_n`, `pair_p` and `vco_core` are hand-written; those of the core pairs are typed out by `tclsh cells/pair_netlist.tcl NAME n|p FINGERS`.
 
@@ -77,6 +77,8 @@ Device A has its drain on `outp` and its gate on `outn`, and device B the revers
     tclsh sizing/study.tcl -jobs 2 -out build/study/base
 
 which takes about 8 CPU-minutes.
+
+`make postlayout` runs `signoff/vco_layout.toml`, which holds the same rows on vco_core's extracted layout. It stays outside CI because its benches cost about 77 CPU-minutes, and doc/reports/post_layout.rst gives its figures beside the schematic's.
 
 | bench | runs | prints |
 |---|---|---|
