@@ -38,22 +38,13 @@ proc sizing::core_margin {args} {
     append deck "Iin outn outp DC 0 AC 1\n"
 
     # Sum gm and gds over each device's fingers in the core's pairs
-    set control [list .control "set num_threads=1" "alter [dict get $bench source] dc = [dict get $options -vctrl]" op]
-    set sums {}
+    set pairs [dict create]
     foreach side {n p} {
-        set pair [pair_fingers [file join $root cells core_pair_$side.spice]]
-        set inner m[string tolower [dict get $pair model]]
-        foreach device {A B} {
-            foreach quantity {gm gds} {
-                set sum ${quantity}${side}_[string tolower $device]
-                lappend sums $sum
-                lappend control "let $sum = 0"
-                foreach finger [dict get $pair devices $device] {
-                    lappend control "let $sum = $sum + @m.xdut.x$side.[string tolower [lindex $finger 0]].$inner\[$quantity\]"
-                }
-            }
-        }
+        dict set pairs $side [pair_fingers [file join $root cells core_pair_$side.spice]]
     }
+    lassign [finger_sums $pairs @m.xdut.x] sum_lines sums
+    set control [list .control "set num_threads=1" "alter [dict get $bench source] dc = [dict get $options -vctrl]" op \
+        {*}$sum_lines]
     lappend control "let idd = -i(vdd)" "let tail_v = v(xdut.tail)" \
         "let tail_vdsat = @m.xdut.xm.xtail.msky130_fd_pr__nfet_g5v0d10v5\[vdsat\]" "print idd tail_v tail_vdsat [join $sums]" \
         "ac lin [expr {int(($to - $from) / 0.5e6) + 1}] $from $to" \

@@ -129,6 +129,29 @@ proc sizing::narrow_subckt {pair} {
     return [list $pair [join $lines \n]]
 }
 
+# Returns {control sums}: ngspice lines that sum each device's gm and gds over its
+# fingers, for pairs given as a dict of side (n or p) to pair_fingers, and the sum names.
+# prefix leads each finger's path, such as @m.x for a pair at the top or @m.xdut.x in a core.
+proc sizing::finger_sums {pairs prefix} {
+    set control {}
+    set sums {}
+    dict for {side pair} $pairs {
+        set inner m[string tolower [dict get $pair model]]
+        foreach device {A B} {
+            foreach quantity {gm gds} {
+                set sum ${quantity}${side}_[string tolower $device]
+                lappend sums $sum
+                lappend control "let $sum = 0"
+                foreach finger [dict get $pair devices $device] {
+                    set finger_name [string tolower [lindex $finger 0]]
+                    lappend control "let $sum = $sum + $prefix$side.$finger_name.$inner\[$quantity\]"
+                }
+            }
+        }
+    }
+    return [list $control $sums]
+}
+
 proc sizing::margin {args} {
     variable root
     set usage "margin corner rp ?-itail A? ?-nfile path? ?-pfile path? ?-narrow 0|1?"
@@ -178,23 +201,7 @@ proc sizing::margin {args} {
         lappend instances "X$side [join $connections] [dict get $pair name]"
     }
 
-    # Sum each device's gm and gds over its fingers
-    set control {}
-    set sums {}
-    dict for {side pair} $pairs {
-        set inner m[string tolower [dict get $pair model]]
-        foreach device {A B} {
-            foreach quantity {gm gds} {
-                set sum ${quantity}${side}_[string tolower $device]
-                lappend sums $sum
-                lappend control "let $sum = 0"
-                foreach finger [dict get $pair devices $device] {
-                    set finger_name [string tolower [lindex $finger 0]]
-                    lappend control "let $sum = $sum + @m.x$side.$finger_name.$inner\[$quantity\]"
-                }
-            }
-        }
-    }
+    lassign [finger_sums $pairs @m.x] control sums
 
     set deck [join [list "* start-up margin at $corner" [corner_header $corner] {*}$netlist \
         "Vdd vdd 0 {vdd}" {*}$instances "Itail tail 0 $itail" "Rtie outp outn 1" \
