@@ -1,27 +1,17 @@
 # Mutated copies of a switch unit
 
 source [file join [file dirname [info script]] layout_gds.tcl]
+source [file join $layout_gds::checks fingers.tcl]
 
 # Converts a box in nm to um
 proc um_box {box} {
     return [lmap value $box {expr {$value / 1000.0}}]
 }
 
-# Returns the bounding box of rectangles
-proc rect_bounds {rects} {
-    set xs {}
-    set ys {}
-    foreach rect $rects {
-        lassign $rect x0 y0 x1 y1
-        lappend xs $x0 $x1
-        lappend ys $y0 $y1
-    }
-    return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]
-}
 
 # Returns the boxes in nm of the connected pieces of rectangles, left to right
 proc piece_bounds {rects} {
-    set boxes [lmap group [layout::groups $rects] {rect_bounds [lmap index $group {lindex $rects $index}]}]
+    set boxes [lmap group [layout::groups $rects] {layout::bounds [lmap index $group {lindex $rects $index}]}]
     return [lsort -integer -index 0 $boxes]
 }
 
