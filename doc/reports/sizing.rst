@@ -350,25 +350,31 @@ amplitude and settle columns cover sub-bands 0 and 4, and the current column all
 ========  ================  =========  ===================  ================  ===================  ===================  =================
 crossing  band (MHz)        range (%)  least overlap (MHz)  least step (MHz)  least amplitude (V)  longest settle (ns)  most current (mA)
 ========  ================  =========  ===================  ================  ===================  ===================  =================
-ss_cold   910.3 to 1320.3   36.8       38.1                 55.8              1.503                31.8                 4.601
-ff_hot    1002.4 to 1424.3  34.8       50.4                 57.0              1.559                29.5                 4.962
-ss_low    955.3 to 1330.2   32.8       55.8                 50.5              1.412                36.2                 4.667
-ff_high   953.5 to 1440.0   40.6       39.7                 64.4              1.847                21.5                 5.571
+ss_cold   910.6 to 1302.3   35.4       39.9                 53.5              1.506                24.5                 4.615
+ff_hot    1002.5 to 1407.5  33.6       52.1                 54.8              1.561                23.4                 4.961
+ss_low    955.5 to 1312.4   31.5       57.7                 47.9              1.415                28.6                 4.664
+ff_high   953.7 to 1422.7   39.5       41.1                 62.4              1.849                17.9                 5.580
 ========  ================  =========  ===================  ================  ===================  ===================  =================
 
-All 80 runs gave figures and settled, and every start-up, tuning and current row holds at every
-crossing in these runs. Kvco lies between 25.0 MHz/V (``ff_high``, sub-band 4) and 70.4 MHz/V
-(``ff_hot``, sub-band 0). The thinnest margins are at ``ff_high``, with the most current of
-5.571 mA and the least Kvco of 25.0 MHz/V, just above the study's 24 MHz/V target. The
-crossings are not held in CI, and their frequencies come from the study's start-up runs.
+The table was renewed after the bank moved into its cells (section Bank and varactor cells),
+from ``make crossings JOBS=3`` on the schematic that ``cells/vco_core.spice`` now includes. All 80
+runs gave figures and settled, and every start-up, tuning and current row holds at every
+crossing in these runs. Kvco lies between 25.0 MHz/V (``ff_high``, sub-band 4) and 68.1 MHz/V
+(``ff_hot``, sub-band 0). The thinnest margins are the tuning range at ``ss_low`` (31.5 %) and,
+at ``ff_high``, the most current of 5.580 mA and the least Kvco of 25.0 MHz/V, just above the
+study's 24 MHz/V target. The crossings are not held in CI, they run on the schematic and not on
+the extracted core, and their frequencies come from the study's start-up runs.
 
 What is left
 ------------
 
-The core is drawn (``cells/vco_core.tcl``) but not yet signed off, so every row is held on the
-schematic only, and the narrow-pair and open-band-gate faults wait for the core's sign-off. The
+The core is drawn (``cells/vco_core.tcl``) and meets every binding row on its extracted layout
+in ``signoff run signoff/vco_layout.toml`` outside CI (doc/reports/post_layout.rst), while CI
+holds the rows on the schematic. The narrow-pair and open-band-gate faults wait for the core's
+sign-off in CI. The
 Verilog-A model, and with it the ``model_agreement`` row, is not built. The bank unit's Con/Coff
 and Q are compared with the hand formula in ``signoff run signoff/bank.toml`` (doc/datasheet_bank.rst).
-The study's figures in the sections above predate the move of the bank into its cells, and
+The study's figures in the sections above, except the crossings, predate the move of the bank
+into its cells, and
 the lever maps of section Attempts name text of the old ``cells/vco_core.spice``, so the study
 refuses them today.
