@@ -42,6 +42,8 @@ All sizes are in um on the 5 nm grid. Each procedure checks its inputs before it
 | `junction side x y` | one diode_pw2nd_05v5 square contacted up to metal 2, inside a P+ ring |
 | `poly_resistor kind length x y` | an xhigh_po_0p35 or high_po_1p41 resistor of the kit's length l, running up from (x, y), with its contact heads and metal 1 pads |
 | `inverter pwidth nwidth length ?-x -y -mirror?` | a thick-oxide inverter, the pfet in an N-well with its N+ tie ring and the nfet in its P+ ring |
+| `via_tower from to x0 y0 x1 y1` | a stack of vias from one metal up to another over a box, with pads that meet the area rules |
+| `stacked_bus x0 y0 x1 y1 ?vias?` | a met4 bus with met5 over it, joined by via4 fields |
 | `switch_unit side ?-x -y -track -through -labels?` | a switched MIM unit: two MIMs, the 20-finger series switch with end dummies in a P+ ring, the plate shunts, the bias resistors and the two-inverter driver |
 | `order_check order`, `centroid_check order` | the strip roles of an order, and the matched-pair rules |
 
