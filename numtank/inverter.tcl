@@ -9,16 +9,7 @@ proc numtank::inverter {pwidth nwidth length args} {
     variable rule
 
     # Read options
-    set options [dict create -x 0 -y 0 -mirror 0]
-    if {[llength $args] % 2} {
-        fail "inverter option '[lindex $args end]' has no value"
-    }
-    foreach {name value} $args {
-        if {![dict exists $options $name]} {
-            fail "unknown inverter option '$name' (known: [join [dict keys $options] {, }])"
-        }
-        dict set options $name $value
-    }
+    set options [options inverter {-x 0 -y 0 -mirror 0} $args]
     set x [dict get $options -x]
     set y [dict get $options -y]
     set mirror [dict get $options -mirror]

@@ -15,14 +15,7 @@ namespace eval numtank {
 proc numtank::junction {side x y} {
     variable rule
     variable junction_rule
-    foreach {name value} [list side $side x $x y $y] {
-        if {![string is double -strict $value]} {
-            fail "junction $name '$value' is not a number"
-        }
-        if {abs([snap $value] - $value) > 1e-9} {
-            fail "junction $name $value um must lie on the [dict get $rule grid] um grid"
-        }
-    }
+    grid_check {junction} [list side $side x $x y $y]
     set via_inset [dict get $junction_rule via1_inset]
     set least [expr {[dict get $junction_rule via1_least] + 2 * $via_inset}]
     if {$side < $least - 1e-9} {

@@ -13,14 +13,7 @@ namespace eval numtank {
 proc numtank::mim_cap {side x y} {
     variable rule
     variable mim_rule
-    foreach {name value} [list side $side x $x y $y] {
-        if {![string is double -strict $value]} {
-            fail "MIM $name '$value' is not a number"
-        }
-        if {abs([snap $value] - $value) > 1e-9} {
-            fail "MIM $name $value um must lie on the [dict get $rule grid] um grid"
-        }
-    }
+    grid_check {MIM} [list side $side x $x y $y]
     set least [dict get $mim_rule least_side]
     if {$side < $least} {
         fail "MIM side $side um is under the kit's least side of $least um"

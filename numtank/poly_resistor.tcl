@@ -25,14 +25,7 @@ proc numtank::poly_resistor {kind length x y} {
     if {![dict exists $resistor_kinds $kind]} {
         fail "unknown resistor kind '$kind' (known: [join [dict keys $resistor_kinds] {, }])"
     }
-    foreach {name value} [list length $length x $x y $y] {
-        if {![string is double -strict $value]} {
-            fail "resistor $name '$value' is not a number"
-        }
-        if {abs([snap $value] - $value) > 1e-9} {
-            fail "resistor $name $value um must lie on the [dict get $rule grid] um grid"
-        }
-    }
+    grid_check resistor [list length $length x $x y $y]
 
     # Least length from the kit and from the body's own width rule
     set in_head [dict get $resistor_rule head_in_length]

@@ -13,16 +13,7 @@ proc numtank::switch_unit {side args} {
     variable mim_rule
 
     # Read options
-    set options [dict create -x 0 -y 0 -track 0 -through {} -labels 1]
-    if {[llength $args] % 2} {
-        fail "switch unit option '[lindex $args end]' has no value"
-    }
-    foreach {name value} $args {
-        if {![dict exists $options $name]} {
-            fail "unknown switch unit option '$name' (known: [join [dict keys $options] {, }])"
-        }
-        dict set options $name $value
-    }
+    set options [options {switch unit} {-x 0 -y 0 -track 0 -through {} -labels 1} $args]
     set x [dict get $options -x]
     set y [dict get $options -y]
     set track [dict get $options -track]
@@ -30,14 +21,7 @@ proc numtank::switch_unit {side args} {
     set labels [dict get $options -labels]
 
     # Check the options
-    foreach {name value} [list side $side x $x y $y] {
-        if {![string is double -strict $value]} {
-            fail "switch unit $name '$value' is not a number"
-        }
-        if {abs([snap $value] - $value) > 1e-9} {
-            fail "switch unit $name $value um must lie on the [dict get $rule grid] um grid"
-        }
-    }
+    grid_check {switch unit} [list side $side x $x y $y]
     foreach value [concat [list $track] $through] {
         if {$value ni {0 1 2 3}} {
             fail "switch unit track '$value' is not one of 0, 1, 2, 3"

@@ -46,6 +46,7 @@ All sizes are in um on the 5 nm grid. Each procedure checks its inputs before it
 | `stacked_bus x0 y0 x1 y1 ?vias?` | a met4 bus with met5 over it, joined by via4 fields |
 | `switch_unit side ?-x -y -track -through -labels?` | a switched MIM unit: two MIMs, the 20-finger series switch with end dummies in a P+ ring, the plate shunts, the bias resistors and the two-inverter driver |
 | `order_check order`, `centroid_check order` | the strip roles of an order, and the matched-pair rules |
+| `grid_check what pairs`, `options what defaults arguments` | the shared refusals: a value that is not a number or lies off the grid, and an unknown or unpaired option |
 
 In an order, `A`, `B` and other capital letters are device fingers and `D` is a dummy, allowed only at the row ends. Neighbouring fingers share a diffusion strip, so a change from one device to another must fall on a source strip. A dummy's gate is tied on li to its outer strip, which is wired to the source. `cross_pair` also needs devices A and B with equal, even finger counts, the same sum of finger positions, and exactly one dummy at each end. Its buses need a finger width of at least 2.1 um, and a finger over 24 um would put the row centre beyond the 15 um latch-up reach of the ring.
 
