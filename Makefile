@@ -9,13 +9,16 @@ CONFIGS := pair bank vco
 PACKAGE := $(wildcard numtank/*.tcl)
 
 GDS := $(CELLS:%=build/gds/%.gds)
+MERGED := build/extracted/vco_core_merged.spice
+TANK_CELLS := bank varactor_bank core_pair_n core_pair_p
+CELL_NETLISTS := $(TANK_CELLS:%=build/extracted/magic/%.spice)
 COIL := -turns 3 -outer 410 -width 25 -spacing 2 -shunt 1
 MODELS := build/models/coil.spice
 
-.PHONY: all test unit signoff crossings postlayout datasheet clean
+.PHONY: all test unit signoff crossings datasheet clean
 .DELETE_ON_ERROR:
 
-all: $(GDS) $(MODELS)
+all: $(GDS) $(MODELS) $(MERGED) $(CELL_NETLISTS)
 
 # VCO coil, symmetric 3 turns with the met4 shunt
 build/models/coil.spice: models/coil_model.tcl sizing/coil_l.tcl sizing/coil_r.tcl Makefile
@@ -59,9 +62,24 @@ signoff: all
 crossings: $(MODELS)
 	tclsh sizing/study.tcl -corners "ss_cold ff_hot ss_low ff_high" -jobs $(or $(JOBS),2) -out build/study/crossings
 
-# vco_core on its extracted layout, outside CI
-postlayout: all
-	signoff run signoff/vco_layout.toml
+# vco_core as Magic extracts it, with its parallel fingers merged for the benches
+$(MERGED): build/gds/vco_core.gds $(wildcard cells/*.spice) signoff/vco.toml benches/merge_fingers.tcl
+	@mkdir -p build/extracted build/log
+	@signoff extract signoff/vco.toml vco_core -D netlist= --to build/extracted/magic \
+	    > build/log/extract_vco_core.txt 2>&1 || { tail -20 build/log/extract_vco_core.txt; exit 1; }
+	tclsh benches/merge_fingers.tcl build/extracted/magic/vco_core.spice $@
+
+# The core's cells as Magic extracts them, for the tank wiring check
+build/extracted/magic/bank.spice build/extracted/magic/varactor_bank.spice &: \
+	build/gds/bank.gds build/gds/varactor_bank.gds $(wildcard cells/*.spice) signoff/bank.toml
+	@mkdir -p build/extracted/magic build/log
+	@signoff extract signoff/bank.toml bank varactor_bank --to build/extracted/magic \
+	    > build/log/extract_bank.txt 2>&1 || { tail -20 build/log/extract_bank.txt; exit 1; }
+build/extracted/magic/core_pair_n.spice build/extracted/magic/core_pair_p.spice &: \
+	build/gds/core_pair_n.gds build/gds/core_pair_p.gds $(wildcard cells/*.spice) signoff/pair.toml
+	@mkdir -p build/extracted/magic build/log
+	@signoff extract signoff/pair.toml core_pair_n core_pair_p --to build/extracted/magic \
+	    > build/log/extract_pairs.txt 2>&1 || { tail -20 build/log/extract_pairs.txt; exit 1; }
 
 # Bank datasheet from the last bank sign-off run
 datasheet:

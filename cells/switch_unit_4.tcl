@@ -8,7 +8,10 @@ set cell switch_unit_4
 # Draw, with the select line on the track of band 3
 cellname rename (UNNAMED) $cell
 load $cell
-numtank::switch_unit 23.95 -track 3
+set unit [numtank::switch_unit 23.95 -track 3]
+
+# Write the plate paths, each under a tenth of the switch's 3.978 ohm R_on at ff
+numtank::write_paths build/paths/$cell.paths 0.3978 [dict get $unit paths]
 
 # Write
 file mkdir build/gds

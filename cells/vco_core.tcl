@@ -115,13 +115,16 @@ set pad_far [expr {$pad_pitch / 2.0 + $pad_side / 2.0}]
 
 # Draw the tank buses, outp left of the axis and outn right of it
 puts "drawing the tank buses"
+set paths [dict create]
 foreach side {-1 1} {
     # Strap the pair drains
     set floors {}
+    set towers {}
     foreach {centre_y half} [list $pair_n_y [lindex $pair_n_centre 0] $pair_p_y [lindex $pair_p_centre 0]] {
         set along [expr {$half - 0.3}]
         lassign [span $side $strap_inner $strap_far] x0 x1
         set pads [numtank::via_tower metal2 metal4 $x0 [expr {$centre_y - $along}] $x1 [expr {$centre_y + $along}]]
+        lappend towers [dict get $pads metal2]
         lassign [dict get $pads metal4] m0 m1 m2 m3
         lassign [span $side $tank_met5_inner $bus_outer] x0 x1
         numtank::stacked_bus $x0 $m1 $x1 $m3
@@ -151,7 +154,17 @@ foreach side {-1 1} {
         [list [list $f0 [expr {$bank_top + 0.2}] $f1 [expr {$pad_y0 + 0.88}]]]
     lassign [span $side $pad_near $pad_far] x0 x1
     numtank::stacked_bus $x0 $pad_y0 $x1 $top
+
+    # Give the bus from each pair's drain tower to the coil pad
+    set net [expr {$side < 0 ? "outp" : "outn"}]
+    lassign [span $side 0 [expr {$bus_outer + 1.0}]] w0 w2
+    foreach pair {nmos pmos} tower $towers {
+        set window [lmap value [list $w0 [expr {[lindex $tower 1] - 1.0}] $w2 $top] {numtank::snap $value}]
+        dict set paths ${net}_$pair [dict create window $window layers {metal2 metal3 metal4 metal5} step 2.0 \
+            from [concat metal2 $tower] to [concat metal5 [lmap value [list $x0 $pad_y0 $x1 $top] {numtank::snap $value}]]]
+    }
 }
+numtank::write_paths build/paths/$cell.paths 0.3 $paths
 
 # Run vdd up the axis on metal 5 to the PMOS pair's source band
 puts "drawing vdd"

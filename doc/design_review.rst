@@ -73,7 +73,7 @@ has a layout.
      - high
      - Tune is split into ``band`` (vctrl low and high) and ``kvco`` (mid plus and minus 0.1 V), both started from an .ic. Start-up ends near 120 ns with a 100 ps kick at the end of the ramp. A post script checks the model, Monte Carlo runs in sub-band 4 only and stays out of the schematic check, and the costed table of runs is kept under 45 minutes on 2 cores.
      - the time of each signoff run in the CI log, and the costed table of runs
-     - closed on the schematic: doc/costs.rst times every bench of ``signoff/vco.toml`` and of ``signoff/bank.toml`` (startup 78.6 s a run of three 300 ns transients, startup_mc 17.4 s a sample of 200 ns, band 57.3 s and kvco 52.0 s with ``trtol=1``, the bank benches 2.1 s a corner), 1266 CPU seconds in all or about 11 minutes on 2 cores. One band transient on the core extracted with "c" takes 14.8 s against 7 to 9 s on the schematic; the extracted runs are not in CI yet
+     - closed on the extracted core: doc/costs.rst times every bench that CI runs on the merged extracted netlist of ``signoff/vco.toml`` (startup 30.7 s a run of three 300 ns transients, startup_mc 5.7 s a sample of 200 ns, band 21.0 s and kvco 21.2 s with ``trtol=1``) and the bank benches (2.1 s a corner), 454 CPU seconds in all or about 4 minutes on 2 cores. Magic's netlist as extracted, one instance a finger, cost 4615 CPU seconds, which did not fit; ``benches/merge_fingers.tcl`` merges identical parallel fingers into one instance with ``m`` and ``mult`` and keeps every capacitor
    * - DR9
      - The switch unit's .ac bench held one plate at AC ground and drove the other. At tt the formula gives Q 41 (R_on 5.27 ohm, 0.632 pF of MIM in series), but the single-ended drive reads Q 5.6, because the plate shunts of about 211 ohm each then carry current to ground, which they never do at the tank's virtual ground. Con/Coff reads 5.2 against 7.5.
      - high
@@ -85,7 +85,7 @@ has a layout.
      - high
      - The junction areas and perimeters come from the drawn geometry at the off-state plate bias, in the formula and on every switch and shunt of the schematics, and count in the schematic-to-extracted budget.
      - ``switch_ac`` ``ratio_error_pct``, and the band shift between the schematic and the extracted core in the post-layout report
-     - closed for the units: every switch and shunt of the switch-unit schematics carries its drawn ad, as, pd and ps, and the formula takes the junctions at the supply. The extracted plates also carry about 50 fF of wiring (42 fF of it between the interleaved drain and source strips), which the formula reads from the extracted netlist, so C_off is 121 to 125 fF and Con/Coff 5.0 to 5.5 at tt against 74 fF and 7.9 to 8.7 on the schematic (ratio_error_pct at most 0.25 %). The band shift waits for the core's layout
+     - closed for the units: every switch and shunt of the switch-unit schematics carries its drawn ad, as, pd and ps, and the formula takes the junctions at the supply. The extracted plates also carry about 50 fF of wiring (42 fF of it between the interleaved drain and source strips), which the formula reads from the extracted netlist, so C_off is 121 to 125 fF and Con/Coff 5.0 to 5.5 at tt against 74 fF and 7.9 to 8.7 on the schematic (ratio_error_pct at most 0.25 %). The band shift after extraction is 2.9 % at the bottom and 6.5 % at the top at tt, almost all of it the cells' own plate wiring, and every row still holds (doc/reports/post_layout.rst)
    * - DR11
      - The varactor's Q was to come from the junction's series resistance, which gives about 5e7. With the 1 kohm bias resistor the .ac reads Q 53.6 at tt, 65 at ss and 42 at ff, so the row would fail at every corner.
      - high

@@ -301,9 +301,16 @@ proc numtank::switch_unit {side args} {
     }
 
     set bbox [list [snap [expr {$x - $half}]] [snap $y] [snap [expr {$x + $half}]] [snap $top]]
+
+    # Give each plate's path to the switch row's strips for the resistance check
+    set paths [dict create]
+    foreach {name mim} [list a $left b $right] {
+        dict set paths $name [dict create window $bbox layers {metal1 metal2 metal3} \
+            from [concat metal3 [dict get $mim met3]] to [concat metal1 [dict get $row diff]]]
+    }
     return [dict create side $side bbox $bbox row $row shunts [list $shunt_a $shunt_b] \
         ring [dict get $switch_ring outer] mims [list $left $right] resistors $resistors \
-        driver [list $first $second] spine $spine greatest_side [snap $greatest] \
+        driver [list $first $second] spine $spine greatest_side [snap $greatest] paths $paths \
         buses [dict create a [list [snap $ring_x0] [snap $abus_y0] [snap $a_right] [snap $abus_y1]] \
             b [list [snap $b_left] [snap $bbus_y0] [snap $ring_x1] [snap $bbus_y1]]]]
 }

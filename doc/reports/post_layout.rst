@@ -5,20 +5,25 @@ vco_core is drawn by ``cells/vco_core.tcl`` from the pair, tail-mirror, bank and
 in the floorplan of numtank architecture, section Core layout. The cell is 208.28 by 357.61 um
 (74,494 um2 by signoff's count). The coil pads sit 54 um apart on met5 at the top, each over its
 tank bus column, so that the coil current runs straight down the met4 and met5 buses to the
-pairs. ``signoff run signoff/vco_layout.toml`` (``make postlayout``) signs off this layout with
-parasitics "c". It passes DRC on Magic and on KLayout's full deck, LVS with ports and sizes
-(130 devices and 10 ports) and PEX, and holds every binding row except ``core_area`` (the whole
-VCO with its spiral is not drawn) and ``model_agreement`` (no Verilog-A model) at tt, ss and
-ff and over the 40 mismatch samples. This configuration runs outside CI, because its benches
-cost about 4600 CPU seconds (doc/costs.rst), so ``signoff/vco.toml`` still holds the rows on
-the schematic.
+pairs. ``signoff run signoff/vco.toml`` signs off this layout in CI with parasitics "c". It
+passes DRC on Magic and on KLayout's full deck, LVS with ports and sizes (130 devices and 10
+ports) and PEX, and meets every binding row except ``core_area`` (the whole VCO with its spiral
+is not drawn) and ``model_agreement`` (no Verilog-A model) at tt, ss and ff and over the 40
+mismatch samples.
+
+The benches run the netlist that ``make`` writes to ``build/extracted/vco_core_merged.spice``:
+Magic's extraction from ``signoff extract`` with each set of identical parallel fingers merged
+into one kit instance carrying ``m`` and ``mult`` (``benches/merge_fingers.tcl``). The merge
+keeps every capacitor and cuts the core's 305 instances to 81, which made the benches fit in CI
+(doc/costs.rst).
 
 Rows on the schematic and on the extracted core
 -----------------------------------------------
 
-The schematic column comes from ``signoff run signoff/vco.toml`` and the extracted column from
-``signoff run signoff/vco_layout.toml``, both with the options of ``signoff/vco.toml``
-(``gmin=1e-10 trtol=1``) and both at commit 5325248 of the sources.
+The schematic column comes from ``signoff run signoff/vco.toml`` in the CI run of commit 973d10b,
+the last before the configuration took the layout. The extracted column comes from
+``signoff run signoff/vco.toml`` on the merged netlist of the layout of this commit. Both use the
+options of ``signoff/vco.toml`` (``gmin=1e-10 trtol=1``).
 
 ===================================  ====================  ====================
 figure                               schematic             extracted ("c")
@@ -37,62 +42,97 @@ Kvco at ff, sub-bands 0 to 4         56.8, 45.2, 37.3,     46.6, 38.4, 32.5,
 (MHz/V)                              31.6, 27.5            28.1, 24.8
 least amplitude tt, ss, ff (V)       1.551, 0.839, 2.288   1.485, 0.779, 2.233
 longest settle tt, ss, ff (ns)       22.7, 40.0, 16.7      25.2, 47.9, 18.2
-most core current tt, ss, ff (mA)    5.101, 4.661, 5.427   5.096, 4.657, 5.451
-startup_mc, 40 samples (V)           1.545 to 1.785        1.489 to 1.686
-startup_mc, 40 samples (ns)          21.5 to 22.6          24.1 to 25.1
+most core current tt, ss, ff (mA)    5.101, 4.661, 5.427   5.096, 4.657, 5.454
+startup_mc, 40 samples (V)           1.545 to 1.785        1.532 to 1.680
+startup_mc, 40 samples (ns)          21.5 to 22.6          23.7 to 25.1
 fft_error_pct, most                  0.029                 0.026
 lc_error_pct, most                   2.43                  2.01
 tail drain at DC, tt, ss, ff (V)     0.752, 0.501, 1.013   0.752, 0.501, 1.013
 ===================================  ====================  ====================
 
-The thinnest row after extraction is the tuning range at ff, 30.40 % against the 30 % limit.
-The extracted band lies 2.9 % (bottom) to 6.5 % (top) below the schematic's at tt, more than
-the 3 % that the wiring budget allows. Almost all of that shift comes from the cells' own
-extracted capacitance and not from the core's wiring. In a 50 ns band transient at tt and
-``vctrl_lo``, run from a scratch deck that is not in the repository, sub-band 0 reads 1175.6
-MHz on the schematic, 1121.3 MHz with only the cells' parasitics and 1117.0 MHz with the whole core's, and sub-band 4 reads 953.5, 928.5 and 926.1
-MHz. The largest part is the switch units' plate wiring, about 50 fF a unit in the off state
-(doc/datasheet_bank.rst), which the schematic cannot hold.
+The thinnest row after extraction is the tuning range at ff, 30.40 % against the 30 % limit,
+followed by the Kvco floor at ff in sub-band 4 (24.8 MHz/V against 20). The tail's drain at DC
+is the same on both netlists, 0.50 V at ss.
+
+The same benches were run before the merge on Magic's netlist as extracted (the unmerged 283
+fingers), outside CI. At tt, ss and ff every nominal figure above agreed to the digits printed
+except the most core current at ff (5.451 mA unmerged). Over the 40 samples the unmerged
+netlist gave 1.489 to 1.686 V and 24.1 to 25.1 ns. The mismatch draws differ because a merged
+instance draws once with its spread scaled by 1/sqrt(mult), where the fingers drew one by one,
+and the two spreads agree to first order. On one startup deck at tt, run side by side, the two
+netlists gave the same amplitude (1.606 V) and settle time (24.3 ns) in sub-band 4 at
+mid-control and supply currents within 0.03 %.
+
+Band shift
+----------
+
+The extracted band lies 2.9 % (bottom) to 6.5 % (top) below the schematic's at tt, more than the
+3 % that the wiring budget aims at. Almost all of that shift comes from the cells' own
+extracted capacitance and not from the core's wiring, which adds 35.2 fF across the tank
+(section Wiring budgets). In a 50 ns band transient at tt and ``vctrl_lo``, run from a scratch
+deck that is not in the repository, sub-band 0 reads 1175.6 MHz on the schematic, 1121.3 MHz
+with only the cells' parasitics and 1117.0 MHz with the whole core's, and sub-band 4 reads
+953.5, 928.5 and 926.1 MHz. The largest part is the switch units' plate wiring, about 50 fF a
+unit in the off state (doc/datasheet_bank.rst), which the schematic cannot hold. Every row
+still holds after the shift, with the tuning range at ff the closest.
 
 Wiring budgets
 --------------
 
-==========================================  =================  =====================================
-budget                                      limit              figure
-==========================================  =================  =====================================
-tank bus, NMOS drain to coil pad, each side under 0.3 ohm      about 0.22 ohm counted from the drawn
-                                                                metal, 0.23 ohm from Magic's "rc"
-                                                                mesh with the via fields
-tank bus, PMOS drain to coil pad            under 0.3 ohm      about 0.016 ohm counted, 0.008 ohm
-                                                                from Magic
-MIM bottom plate to its switch              under R_on / 10    0.39 ohm (plate a) and 0.55 ohm
-                                            (0.54 ohm at tt,   (plate b) outside the diffusion
-                                            0.40 ohm at ff)    contacts, 0.75 and 0.96 ohm with them
-core wiring across the tank                 under 150 fF       35.2 fF
-==========================================  =================  =====================================
+Magic's "rc" extraction gives no usable netlist of the core (section Resistance extraction), so
+the resistances below are counted from the drawn metal by ``checks/path_resistance.tcl``. It
+flattens the cell with Magic, cuts the metal in each path's window on a grid through every
+edge, joins the cells by their squares and the metals by their cuts with the sheet and cut
+resistances of Magic's technology file (met1 and met2 0.125, met3 and met4 0.047, met5 0.029
+ohm/sq; via1 4.5, via2 and via3 3.41, via4 0.38 ohm a cut), and solves the mesh with ngspice.
+A bus path runs from the metal 2 of the pair's drain tower to the coil pad, and a plate path from
+the MIM's whole metal 3 bottom plate to the metal 1 of the switch row's strips, so the strips,
+their diffusion contacts and the plate's own spreading are left out. The tests
+``path-vco-core`` and ``path-switch-unit-1`` to ``-4`` hold every path in CI, and
+``path-strip-hand`` and ``path-via-hand`` compare the mesh with a count of squares and cuts
+worked by hand.
 
-The bus counts take met4 at 0.047 ohm/sq and met5 at 0.029 ohm/sq (0.0179 ohm/sq stacked), via2
-and via3 at 3.41 ohm a cut and via4 at 0.38 ohm a cut. The plate-to-switch path of the bank
-units misses its budget on plate b at tt and ff and on plate a at ff, so the switch unit's
-plate buses must be widened. These figures were counted from the drawn metal and read from one
-"rc" extraction of the core with scratch scripts that are not in the repository, and no check
-in the project holds them yet.
+==========================================  =====================  ====================
+budget                                      limit                  figure
+==========================================  =====================  ====================
+tank bus, NMOS drain tower to coil pad      under 0.3 ohm          0.2284 ohm (outp),
+                                                                   0.2285 ohm (outn)
+tank bus, PMOS drain tower to coil pad      under 0.3 ohm          0.0145 ohm (each)
+MIM bottom plate to its switch, unit 1      under 0.398 ohm        0.2283 ohm (plate a),
+                                            (R_on / 10 at ff)      0.2460 ohm (plate b)
+core wiring across the tank                 under 150 fF           35.19 fF
+==========================================  =====================  ====================
+
+Units 2, 3 and 4 read 0.2325, 0.2331 and 0.2357 ohm on plate a and 0.2465, 0.2481 and 0.2495
+ohm on plate b. R_on is 3.978 ohm at ff, 5.379
+ohm at tt and 7.198 ohm at ss (doc/datasheet_bank.rst), so the ff budget is the tightest. The
+wiring capacitance is printed by ``checks/tank_wiring.tcl`` (test ``wiring-vco-core``), which
+sums the capacitors on outp and outn in Magic's netlist of the core, takes off those in the
+netlists of the bank, the varactor bank and the two core pairs, and reads the rest
+differentially, C_between + (C_outp + C_outn) / 4. ``wiring-hand`` checks that sum against a
+case worked by hand.
+
+An earlier count of the plate paths with scratch scripts, before the check existed, gave 0.39
+and 0.55 ohm and called for wider plate buses. Those scripts are not in the repository, so the
+difference cannot be traced. The mesh agrees with a count by hand of the a path: the 3 um a bus
+of met2 under met3 (0.034 ohm/sq) over about 9 um of effective length gives 0.11 ohm, and the
+ten or eleven 0.5 um met2 straps in parallel, each about 4 um long with its via1 cuts, give 0.12
+ohm. The plate buses were therefore left as drawn.
 
 Resistance extraction
 ---------------------
 
-Magic's "rc" extraction of vco_core finishes in 45 s with 26,871 resistors, but its netlist
-cannot be used. Magic prints ``Could not determine device boundary`` on the two varactor
-junctions and ``device missing 1 terminal`` on five tail-mirror dummies, and each varactor
-junction's anode then reaches vss only through p-well resistors of 1 kohm to 518 kohm. The core
-stops oscillating on that netlist (2 mV left after 50 ns in sub-band 0, against 2.05 V with
-"c"), and one 50 ns transient takes 531 to 614 s. The configuration therefore keeps "c".
+Magic's "rc" extraction of vco_core (``signoff extract`` of a scratch copy of ``signoff/vco.toml``
+with ``parasitics = "rc"``) finishes in 31 s with 26,871 resistors, but its netlist cannot be
+used. Each varactor junction's anode reaches vss only through p-well resistors of 1.0 kohm to
+518 kohm (``Rw4691`` to ``Rw4694`` on the anode of ``X73``). On an earlier extraction the core
+stopped oscillating on that netlist (2 mV left after 50 ns in sub-band 0, against 2.05 V with
+"c"), and one 50 ns transient took 531 to 614 s. The configuration therefore keeps "c", and the
+pending row ``rc:vco:vco_core`` names the limitation with the path check that stands in.
 
 What is left
 ------------
 
-The extracted runs do not fit in CI beside the other configurations, so the benches must be
-shortened without changing what they hold before ``signoff/vco.toml`` can take the layout.
-The plate-to-switch path of the switch units is over its budget, the band shift is over its
-3 % target, and the bus resistances are held by no check in CI. The planted faults on the
-laid-out core and ``make schematic`` are not built.
+The planted faults on the laid-out core and ``make schematic``, which holds the rows on the
+schematic in CI again, are not built. The band shift is over its 3 % aim, although every row
+holds, because the switch units' plate wiring is part of the cells.

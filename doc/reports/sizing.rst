@@ -368,13 +368,12 @@ the extracted core, and their frequencies come from the study's start-up runs.
 What is left
 ------------
 
-The core is drawn (``cells/vco_core.tcl``) and meets every binding row on its extracted layout
-in ``signoff run signoff/vco_layout.toml`` outside CI (doc/reports/post_layout.rst), while CI
-holds the rows on the schematic. The narrow-pair and open-band-gate faults wait for the core's
-sign-off in CI. The
-Verilog-A model, and with it the ``model_agreement`` row, is not built. The bank unit's Con/Coff
-and Q are compared with the hand formula in ``signoff run signoff/bank.toml`` (doc/datasheet_bank.rst).
-The study's figures in the sections above, except the crossings, predate the move of the bank
-into its cells, and
+The core is drawn (``cells/vco_core.tcl``), and ``signoff run signoff/vco.toml`` holds every
+binding row on its extracted layout in CI (doc/reports/post_layout.rst). The rows on the
+schematic are not held in CI until ``make schematic`` is built, and the narrow-pair and
+open-band-gate faults are not planted yet. The Verilog-A model, and with it the
+``model_agreement`` row, is not built. The bank unit's Con/Coff and Q are compared with the
+hand formula in ``signoff run signoff/bank.toml`` (doc/datasheet_bank.rst). The study's figures
+in the sections above, except the crossings, predate the move of the bank into its cells, and
 the lever maps of section Attempts name text of the old ``cells/vco_core.spice``, so the study
 refuses them today.

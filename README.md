@@ -45,6 +45,7 @@ All sizes are in um on the 5 nm grid. Each procedure checks its inputs before it
 | `via_tower from to x0 y0 x1 y1` | a stack of vias from one metal up to another over a box, with pads that meet the area rules |
 | `stacked_bus x0 y0 x1 y1 ?vias?` | a met4 bus with met5 over it, joined by via4 fields |
 | `switch_unit side ?-x -y -track -through -labels?` | a switched MIM unit: two MIMs, the 20-finger series switch with end dummies in a P+ ring, the plate shunts, the bias resistors and the two-inverter driver |
+| `write_paths file budget paths` | writes nothing in the layout: the paths file that `checks/path_resistance.tcl` measures, from the windows and terminals that `switch_unit` and `cells/vco_core.tcl` give |
 | `order_check order`, `centroid_check order` | the strip roles of an order, and the matched-pair rules |
 | `grid_check what pairs`, `options what defaults arguments` | the shared refusals: a value that is not a number or lies off the grid, and an unknown or unpaired option |
 
@@ -75,13 +76,22 @@ Device A has its drain on `outp` and its gate on `outn`, and device B the revers
 
 ## VCO core
 
-`signoff/vco.toml` holds vco_core's schematic to the start-up, tuning and cross-check rows at tt, ss and ff, and to the start-up rows over 40 mismatch samples, with the coil model that `make` writes to `build/models/coil.spice` (`models/coil_model.tcl`, a symmetric 3-turn coil 410 um across with 25 um met5 and a met4 shunt). The sizing procedures in `sizing/` are described in doc/reports/sizing_procedures.rst, and the study that set the core in doc/reports/sizing.rst. To repeat the study's sweep of every sub-band and control point at tt, ss and ff, run
+`signoff/vco.toml` signs off vco_core's layout: DRC on Magic and on KLayout's full deck, LVS with ports and sizes, PEX, and the start-up, tuning and cross-check rows on the extracted core at tt, ss and ff and the start-up rows over 40 mismatch samples. The benches put the coil model that `make` writes to `build/models/coil.spice` (`models/coil_model.tcl`, a symmetric 3-turn coil 410 um across with 25 um met5 and a met4 shunt) between outp and outn. They run the netlist that `make` writes to `build/extracted/vco_core_merged.spice`: Magic's extraction of the core from `signoff extract`, with every set of identical parallel fingers merged into one instance by `benches/merge_fingers.tcl`. The merged instance carries `m` and `mult`, because the kit's models scale their mismatch by 1/sqrt(l w mult), and every extracted capacitor is kept. The sizing procedures in `sizing/` are described in doc/reports/sizing_procedures.rst, and the study that set the core in doc/reports/sizing.rst. To repeat the study's sweep of every sub-band and control point at tt, ss and ff on the schematic, run
 
     tclsh sizing/study.tcl -jobs 2 -out build/study/base
 
-which takes about 8 CPU-minutes.
+which takes about 8 CPU-minutes. doc/reports/post_layout.rst gives every row on the extracted core beside the schematic's, with the wiring budgets.
 
-`make postlayout` runs `signoff/vco_layout.toml`, which holds the same rows on vco_core's extracted layout. It stays outside CI because its benches cost about 77 CPU-minutes, and doc/reports/post_layout.rst gives its figures beside the schematic's.
+Magic's "rc" extraction gives no usable netlist of the core, so the configuration extracts with "c", and `checks/path_resistance.tcl` counts the resistance of each tank bus and of each bank plate's path to its switch from the drawn metal:
+
+    tclsh checks/path_resistance.tcl build/gds/vco_core.gds vco_core build/paths/vco_core.paths
+
+The check flattens the cell with Magic, cuts the metal of each path's window on a grid through every edge, joins neighbouring cells by their squares and the metals by their cuts with Magic's sheet and cut resistances, and solves the mesh with ngspice for 1 A between the path's two terminals. Each cell's build script writes its paths to `build/paths/CELL.paths` with the budget, and the check exits with 1 when a path is over it.
+
+`checks/tank_wiring.tcl` prints the capacitance that the core's own wiring adds across the tank: the capacitors on outp and outn in Magic's netlist of the core, less those in the netlists of the bank, the varactor bank and the two core pairs, read as C_between + (C_outp + C_outn) / 4. `make` writes all five netlists to `build/extracted/magic/`:
+
+    tclsh checks/tank_wiring.tcl 150 build/extracted/magic/vco_core.spice \
+        build/extracted/magic/{bank,varactor_bank,core_pair_n,core_pair_p}.spice
 
 | bench | runs | prints |
 |---|---|---|
