@@ -15,10 +15,14 @@ CELL_NETLISTS := $(TANK_CELLS:%=build/extracted/magic/%.spice)
 COIL := -turns 3 -outer 410 -width 25 -spacing 2 -shunt 1
 MODELS := build/models/coil.spice
 
-.PHONY: all test unit signoff crossings datasheet clean
+.PHONY: all gds models test unit signoff schematic crossings datasheet clean
 .DELETE_ON_ERROR:
 
 all: $(GDS) $(MODELS) $(MERGED) $(CELL_NETLISTS)
+
+# The cells alone and the coil model, for faults that must not run the match
+gds: $(GDS)
+models: $(MODELS)
 
 # VCO coil, symmetric 3 turns with the met4 shunt
 build/models/coil.spice: models/coil_model.tcl sizing/coil_l.tcl sizing/coil_r.tcl Makefile
@@ -41,7 +45,8 @@ build/gds/vco_core.gds: build/gds/core_pair_p.gds build/gds/core_pair_n.gds buil
 
 test: all
 	@unit=0; $(MAKE) --no-print-directory unit || unit=1; \
-	$(MAKE) --no-print-directory signoff || exit 1; exit $$unit
+	$(MAKE) --no-print-directory signoff || exit 1; \
+	$(MAKE) --no-print-directory schematic || exit 1; exit $$unit
 
 unit: $(MODELS)
 	tclsh tests/all.tcl
@@ -58,9 +63,27 @@ signoff: all
 	    [ $$code -eq 0 ] || status=1; \
 	done; exit $$status
 
-# Start-up in every sub-band at the crossings of the specification's ranges, outside CI
-crossings: $(MODELS)
-	tclsh sizing/study.tcl -corners "ss_cold ff_hot ss_low ff_high" -jobs $(or $(JOBS),2) -out build/study/crossings
+# Every row of the core on its schematic, judged from signoff's own table.
+# signoff sim exits with 1 when a row is not met, which the table then shows
+# and the judge reads; any other failure fails the target.
+schematic: all
+	@mkdir -p build/log
+	@start=$$(date +%s); \
+	signoff sim signoff/vco.toml startup startup_mc band kvco --schematic --out build/schematic \
+	    > build/log/schematic.txt 2>&1; code=$$?; \
+	tail -3 build/log/schematic.txt; \
+	tclsh checks/schematic_rows.tcl build/schematic/spec/table.md signoff/vco.limits.toml signoff/pending vco; \
+	judged=$$?; \
+	verdict=$$( [ $$code -le 1 ] && [ $$judged -eq 0 ] && echo PASS || echo FAIL ); \
+	echo "make schematic: verdict $$verdict, signoff sim exit $$code, $$(( $$(date +%s) - start )) s wall time"; \
+	[ $$verdict = PASS ]
+
+# Start-up in every sub-band at the crossings of the specification's ranges, outside
+# CI, on the merged extracted core unless CORE names another netlist
+CORE ?= $(MERGED)
+crossings: $(MODELS) $(MERGED)
+	tclsh sizing/study.tcl -core $(CORE) -options "gmin=1e-10 trtol=1" -corners "ss_cold ff_hot ss_low ff_high" \
+	    -jobs $(or $(JOBS),2) -out build/study/crossings
 
 # vco_core as Magic extracts it, with its parallel fingers merged for the benches
 $(MERGED): build/gds/vco_core.gds $(wildcard cells/*.spice) signoff/vco.toml benches/merge_fingers.tcl

@@ -1,62 +1,61 @@
 Simulation costs
 ================
 
-CI runs every signoff configuration on a 2-core machine within 60 minutes, and the simulated
-work must stay under 45 minutes of those 2 cores. The table counts each simulation that CI runs
-and its measured time on one ngspice thread. Renew it whenever a bench or a netlist changes.
+CI runs every signoff configuration and ``make schematic`` on a 2-core machine within 60
+minutes, and the simulated work must stay under 45 minutes of those 2 cores. The table counts
+each simulation that CI runs and its measured time on one ngspice thread. Renew it whenever a
+bench, a netlist or a fault changes.
 
-The seconds were measured by running each deck that ``signoff run signoff/vco.toml`` wrote
-(``build/signoff/vco/spec/BENCH/RUN/run.sp``, with its ``cells.spice``) with ``ngspice -b``, four
-at a time on an 8-core machine, with the options of ``signoff/vco.toml`` (``gmin=1e-10 trtol=1``).
-Each row times the slowest corner (ff for all three benches) or the slowest of four mismatch
-samples, and counts it at every corner or sample. A startup run holds three transients of 300
-ns, and a startup_mc sample one transient of 200 ns. The bank row is the time that
-``signoff run signoff/bank.toml`` reported for its two decks and posts at one corner.
+The seconds were measured by rerunning each deck that the runs wrote (``run.sp`` with its
+``cells.spice`` and signoff's ``.spiceinit``) with ``ngspice -b``, four at a time on an 8-core
+machine, with the options of ``signoff/vco.toml`` (``gmin=1e-10 trtol=1 rshunt=1e15``). Each row
+times the slowest corner, or the slowest of four mismatch samples, and counts it at every corner
+or sample. A startup run holds three transients of 300 ns, a startup_mc sample one transient of
+200 ns, and a band or kvco run ten transients of 50 ns, one for each sub-band at each of its two
+control points, each band transient after an .ac sweep of 101 points. The bank row is the time
+that ``signoff run signoff/bank.toml`` reported for its two decks and posts at one corner.
 
-=======================================  =====  ==========  ===========
-run                                      count  s each      CPU seconds
-=======================================  =====  ==========  ===========
-startup at tt, ss or ff, extracted       3      30.7        92
-startup_mc sample at tt, extracted       40     5.7         229
-band at tt, ss or ff, extracted          3      21.0        63
-kvco at tt, ss or ff, extracted          3      21.2        64
-switch_ac and varactor_ac, extracted     3      2.1         6
-total                                                       454
-=======================================  =====  ==========  ===========
+================================================  =====  ==========  ===========
+run                                               count  s each      CPU seconds
+================================================  =====  ==========  ===========
+startup at tt, ss or ff, extracted                3      28.6        86
+startup_mc sample at tt, extracted                40     5.0         201
+band at tt, ss or ff, extracted                   3      17.6        53
+kvco at tt, ss or ff, extracted                   3      17.5        52
+faults: the clean copy's benches, extracted       1      392         392
+faults: narrow_pair startup, two entries          6      22.5        135
+faults: open_band_gate band, two entries          6      58.9        353
+startup at tt, ss or ff, schematic                3      32.7        98
+startup_mc sample at tt, schematic                40     6.8         272
+band at tt, ss or ff, schematic                   3      21.1        63
+kvco at tt, ss or ff, schematic                   3      20.0        60
+switch_ac and varactor_ac, extracted              3      2.1         6
+total                                                                1771
+================================================  =====  ==========  ===========
 
-A band or kvco run holds ten transients of 50 ns, one for each sub-band at each of its two
-control points, and each band transient follows an .ac sweep of 101 points. On 2 cores the
-total is about 4 minutes, against the 45-minute budget. ``signoff run signoff/vco.toml`` took
-69 s of wall time on the 8-core machine, where its checks run side by side (the benches 69 s,
-DRC 45 s, LVS 16 s and PEX 11 s).
+On 2 cores the total is about 15 minutes, against the 45-minute budget. The faults check first
+reruns every bench on a clean copy, then only the bench of each entry's row on its faulted copy.
+The open gate's band runs take signoff's own extraction of the faulted layout, one instance a
+finger, because ``signoff extract`` refuses a layout that does not match its schematic, so they
+take three times as long as the band runs on the merged netlist.
 
-The benches run Magic's netlist of the core with its identical parallel fingers merged
+The benches on the extracted core run Magic's netlist with its identical parallel fingers merged
 (``benches/merge_fingers.tcl``). Magic writes each of the core's 283 transistor fingers as an
 instance of its own, and each instance of a kit transistor carries its own copy of the model, so
 the netlist as extracted took 3.3 times as long for the three startup transients at tt (78.7 s
-against 24.2 s, run side by side) and about 13 times as long for a mismatch sample, whose
-instances each draw their own model parameters (73.7 s against 5.7 s). The merged netlist holds
-81 instances and the same 201 capacitors. On the same startup deck at tt the two netlists gave
-the same amplitude (1.606 V in sub-band 4 at mid-control) and settle time (24.3 ns) and supply
-currents within 0.03 % (4.9809 against 4.9793 mA at ``vctrl_lo``).
+against 24.2 s, run side by side without signoff's ``.spiceinit``) and, in the last costed table
+before the merge, 73.7 s a mismatch sample, whose instances each draw their own model
+parameters. The merged netlist holds 81 instances and the same 201 capacitors. On that startup
+deck at tt the two netlists gave the same amplitude (1.606 V in sub-band 4 at mid-control) and
+settle time (24.3 ns) and supply currents within 0.03 % (4.9809 against 4.9793 mA at
+``vctrl_lo``).
 
 The truncation tolerance of 1 doubled the band and kvco runs on the schematic (23 to 27 s each
 with the default of 7). The start-up transients grew from 120 ns to 300 ns (startup_mc to 200
 ns) when the start-up post began to refuse an envelope that still slopes, because the
 varactor's inner nodes, lifted through their coupling MIMs by the supply ramp, take about 250 ns
-to discharge through their bias resistors.
+to discharge through their bias resistors. Tables before this one were timed without
+signoff's ``.spiceinit`` (which sets ``ngbehavior=hsa``) and on a busier machine, and gave the
+schematic's benches 1260 CPU seconds.
 
-The schematic's runs are not in CI since ``signoff/vco.toml`` took the layout. Timed in the
-same way before the move, they cost:
-
-=======================================  =====  ==========  ===========
-run                                      count  s each      CPU seconds
-=======================================  =====  ==========  ===========
-startup at tt, ss or ff, schematic       3      78.6        236
-startup_mc sample at tt, schematic       40     17.4        696
-band at tt, ss or ff, schematic          3      57.3        172
-kvco at tt, ss or ff, schematic          3      52.0        156
-total                                                       1260
-=======================================  =====  ==========  ===========
-
-With "rc" one 50 ns transient of the core took 531 to 614 s.
+With "rc" one 60 ns startup transient of the core took 741 s.

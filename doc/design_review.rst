@@ -43,13 +43,13 @@ has a layout.
      - high
      - The margin is set from the settling row and the Monte Carlo spread, never from the fault. One fault entry is written against settling, and it stays a listed miss if the final margin is above about 2.1.
      - ``narrow_pair`` fault entry, and a sizing test that prints the margin at W/3 at ss
-     - closed on the schematic for the margin: 1.405 at ss in sub-band 4 with the pairs' output conductance counted (1.491 without it), from ``sizing::core_margin ss`` at the core's own R_p of 148.7 ohm, chosen from ``startup`` (52.5 ns at ss) and ``startup_mc`` (22.9 to 28.9 ns over 40 samples) before the bank moved into its cells (40.0 ns and 21.5 to 22.6 ns since), with 0.623 for the W/3 pair at the 3 mA it can carry. The fault entries wait for the core's layout.
+     - closed: 1.405 at ss in sub-band 4 with the pairs' output conductance counted (1.491 without it), from ``sizing::core_margin ss`` at the core's own R_p of 148.7 ohm, chosen from ``startup`` (52.5 ns at ss) and ``startup_mc`` (22.9 to 28.9 ns over 40 samples) before the bank moved into its cells (40.0 ns and 21.5 to 22.6 ns since), with 0.623 for the W/3 pair at the 3 mA it can carry. On the laid-out core the entries ``narrow_pair_settling`` and ``narrow_pair_amplitude`` of ``signoff run signoff/vco.toml`` catch the fault: the core does not start at ss in sub-band 4 (300 ns and 0 V), and sub-band 4 at ``vctrl_lo`` at tt is still growing at 300 ns.
    * - DR4
      - An open gate on the largest bank unit turns sub-band 4 into a copy of sub-band 3. fmin rises to 1012 to 1026 MHz and the range stays at 31.9 to 32.5 % with no overlap broken, so the fault fails no row.
      - high
      - ``band_step`` (each sub-band at least 30 MHz below the one above, at the top of the control range) joins the tuning-range rows. The fault opens unit 1's gate instead, with one entry against ``band_step`` and one against ``band_overlap`` that is a listed miss where the overlap margin hides it. The patched run must complete.
      - ``open_band_gate`` fault entries
-     - open: the band bench holds band_step and band_overlap on the schematic, and the fault entries wait for the core's layout
+     - closed for band_step: on the laid-out core ``open_band_gate_step`` catches the fault with a step of 0.97 to 3.15 MHz between sub-bands 0 and 1. ``open_band_gate_overlap`` is not caught, because sub-bands 0 and 1 lie on top of each other and the least overlap stays at 51.51 MHz or more, and it is listed in ``signoff/pending`` with its figures. The floating gate sits at 0 V through ngspice's ``rshunt`` of 1e15 ohm, which moves no figure of the clean core
    * - DR5
      - A coil that is mirror-symmetric about its ports can hold only whole turns, yet the plan drew the referenced 3.5-turn coil in that style.
      - high
@@ -73,7 +73,7 @@ has a layout.
      - high
      - Tune is split into ``band`` (vctrl low and high) and ``kvco`` (mid plus and minus 0.1 V), both started from an .ic. Start-up ends near 120 ns with a 100 ps kick at the end of the ramp. A post script checks the model, Monte Carlo runs in sub-band 4 only and stays out of the schematic check, and the costed table of runs is kept under 45 minutes on 2 cores.
      - the time of each signoff run in the CI log, and the costed table of runs
-     - closed on the extracted core: doc/costs.rst times every bench that CI runs on the merged extracted netlist of ``signoff/vco.toml`` (startup 30.7 s a run of three 300 ns transients, startup_mc 5.7 s a sample of 200 ns, band 21.0 s and kvco 21.2 s with ``trtol=1``) and the bank benches (2.1 s a corner), 454 CPU seconds in all or about 4 minutes on 2 cores. Magic's netlist as extracted, one instance a finger, cost 4615 CPU seconds, which did not fit; ``benches/merge_fingers.tcl`` merges identical parallel fingers into one instance with ``m`` and ``mult`` and keeps every capacitor
+     - closed on the extracted core: doc/costs.rst times every simulation that CI runs, 1771 CPU seconds or about 15 minutes on 2 cores. The benches of ``signoff/vco.toml`` on the merged extracted netlist take 392 of them (startup 28.6 s a run of three 300 ns transients, startup_mc 5.0 s a sample of 200 ns, band 17.6 s and kvco 17.5 s with ``trtol=1``), its planted faults 880, ``make schematic`` 493 and the bank benches 6. Magic's netlist as extracted, one instance a finger, cost 4615 CPU seconds for the benches alone, which did not fit; ``benches/merge_fingers.tcl`` merges identical parallel fingers into one instance with ``m`` and ``mult`` and keeps every capacitor
    * - DR9
      - The switch unit's .ac bench held one plate at AC ground and drove the other. At tt the formula gives Q 41 (R_on 5.27 ohm, 0.632 pF of MIM in series), but the single-ended drive reads Q 5.6, because the plate shunts of about 211 ohm each then carry current to ground, which they never do at the tank's virtual ground. Con/Coff reads 5.2 against 7.5.
      - high
@@ -97,7 +97,7 @@ has a layout.
      - medium
      - The start-up post gives ``settle_ns`` the run's length whenever the envelope has not reached a steady oscillation, and prints the amplitude that it found. A dead, dying, still-growing or modulated envelope completes the run with these figures, while a missing or garbled waveform fails it. The narrow pair gets a second entry against amplitude at ss, and the open gate's level is ngspice's own.
      - the envelope tests ``dead``, ``dying-kick``, ``dying-slow``, ``slow-growing``, ``modulated`` and ``post-dead``, then the ``narrow_pair`` entries against settling and amplitude
-     - closed for the start-up post: a kick's response decaying to 1e-14 V prints ``settle_ns = 120.0`` and its amplitude (``dead``, ``post-dead``). The fault entries wait for the core's layout
+     - closed: a kick's response decaying to 1e-14 V prints ``settle_ns = 120.0`` and its amplitude (``dead``, ``post-dead``). On the laid-out core the narrow pair's runs at ss complete with 300 ns and 0 V, and ``narrow_pair_settling`` and ``narrow_pair_amplitude`` catch it. The open gate's level is ngspice's own, set by ``rshunt``
    * - R2-1
      - The coil model has no current-crowding term and R is compared only at DC. For the met4-shunted 28 um coil with 2 um gaps at ss the model gives 4 ohm and Q 7.4 at 948 MHz, but crowding (1 + 0.1 (f/fcrit)^2 with fcrit near 355 MHz, a factor of 1.7) gives 5.3 ohm and Q 5.6, so a simulated 0.7 V is about 0.53 V on silicon.
      - high

@@ -130,9 +130,84 @@ stopped oscillating on that netlist (2 mV left after 50 ns in sub-band 0, agains
 "c"), and one 50 ns transient took 531 to 614 s. The configuration therefore keeps "c", and the
 pending row ``rc:vco:vco_core`` names the limitation with the path check that stands in.
 
+Planted faults
+--------------
+
+``signoff run signoff/vco.toml`` plants two faults in copies of the project, each a patch in
+``tests/faults`` whose first lines say that it is a deliberate test bug, and each held by
+entries of its own. The figures below come from ``signoff run signoff/vco.toml --only faults``
+on this commit's sources.
+
+``narrow_pair`` cuts every finger of both core pairs from 15 to 5 um, in the layout and in the
+schematics. The layout keeps the middle 5 um of each finger's diffusion inside the 15 um row,
+so the buses and the core's wiring stay where they are drawn. At ss the core no longer starts
+in sub-band 4: the envelope falls to about 4e-11 V at mid-control and 3e-11 V at ``vctrl_lo``,
+and the start-up post gives both runs the run's length, 300 ns, and an amplitude of 0 V. Sub-band
+0 at ss swings between 0.46 and 0.75 V without settling. At tt sub-band 4 at ``vctrl_lo`` is
+still growing at 300 ns, and at ff the core starts in every run (2.12 V and 32.5 ns at worst).
+
+========================  =========================  ==========================================
+entry                     fails                      figure that catches it
+========================  =========================  ==========================================
+narrow_pair_settling      ``spec:settling``          300 ns against 100 ns (3 of 7 runs out)
+narrow_pair_amplitude     ``spec:amplitude``         0 V against 0.6 V at ss (2 of 8 runs out)
+open_band_gate_step       ``spec:band_step``         0.97 MHz against 30 MHz at ff (3 of 12 out)
+open_band_gate_overlap    ``spec:band_overlap``      not caught, a listed miss
+========================  =========================  ==========================================
+
+``open_band_gate`` leaves out the metal 2 gate line of unit 1 in the bank, the unit that band0
+drives, so the gates of its switch and of its two plate shunts float. ``rshunt`` (1e15 ohm) in the
+options of ``signoff/vco.toml`` gives the floating gate its only path to ground, so it sits at 0 V and
+the unit stays off in sub-bands 1 to 4. Without it ngspice finds no operating point for the
+band bench's .ac sweep. The faulted layout no longer matches the schematic, so ``signoff
+extract`` refuses it and the patch also drops the merged netlist from the copy's
+configuration, and the copy's band runs take signoff's own extraction of the faulted layout.
+Sub-band 1 then sits 0.97 to 3.15 MHz below sub-band 0 at the top of the control range, and
+the tuning range falls to 27.34, 28.99 and 26.36 % at tt, ss and ff. Because sub-bands 0 and 1
+now lie on top of each other, their overlap grows (148 to 161 MHz), and the least overlap of the
+other pairs, 51.51 MHz at ss, stays far above 1 MHz. The overlap entry is therefore listed in
+``signoff/pending`` with these figures, and the step entry catches the fault.
+
+Crossings
+---------
+
+``make crossings`` runs the start-up bench in every sub-band at four control points on the
+merged extracted core at the crossings of the specification's ranges (``sizing/study.tcl``
+with the options of ``signoff/vco.toml``, 80 runs, 231 s of wall time with three jobs). All 80
+runs gave figures, and every run of sub-bands 0 and 4 settled. The table gives each corner's
+figures.
+
+==========  ====================  =========  ============  ==========  =============  ========  ========
+corner      band (MHz)            range (%)  overlap       step (MHz)  amplitude (V)  settle    current
+                                             (MHz)                                    (ns)      (mA)
+==========  ====================  =========  ============  ==========  =============  ========  ========
+ss_cold     886.7 to 1224.0       32.0       38.6          46.8        1.440          27.5      4.601
+ff_hot      970.9 to 1312.0       29.9       49.3          46.6        1.495          26.0      4.967
+ss_low      926.6 to 1232.8       28.4       55.1          41.2        1.342          32.6      4.664
+ff_high     927.4 to 1323.3       35.2       39.3          53.9        1.793          19.6      5.590
+==========  ====================  =========  ============  ==========  =============  ========  ========
+
+The tuning range misses its 30 % at ss_low (ss transistors with the passives at their low
+corner, 85 C, 3.0 V) and at ff_hot (ff transistors, low passives, 85 C, 3.0 V). On the schematic
+the least range at the crossings was 31.5 % (ss_low), so the cells' extracted capacitance took
+about 3 points. Both cases are kept as the unit tests ``crossing-ss-low-range`` and
+``crossing-ff-hot-range``, which run sub-band 4 at ``vctrl_lo`` and sub-band 0 at ``vctrl_hi``
+on the merged extracted core, and both are listed misses in ``tests/misses.txt``.
+
+One attempt to mend the range was made in a scratch copy of the project and not kept. Every
+MIM side was raised by 7 % (25.4, 24.9, 24.5 and 23.95 um to 27.2, 26.65, 26.2 and 25.65 um, unit
+1 within 0.6 um of the side that the bias line's spacing allows), which lowers fmin and leaves
+fmax nearly where it was. The two crossing tests then read 30.60 % at ss_low and 32.28 % at
+ff_hot, but ``signoff run signoff/vco.toml --only spec`` failed. The band run at tt stopped on a
+time step too small at unit 4's plate b in sub-band 4 at ``vctrl_lo``, and its deck stopped
+there again when it was rerun alone with ngspice without ``rshunt``. The amplitude at ss fell from 0.779 to 0.696 V, the Kvco floor from 24.8 to 22.6
+MHz/V and the longest settle rose from 47.9 to 56.5 ns, all still inside their limits. The
+larger units also lower every switched unit's Q, so a mend is better sought in the plate
+wiring's off-state capacitance, which the range pays for in every sub-band.
+
 What is left
 ------------
 
-The planted faults on the laid-out core and ``make schematic``, which holds the rows on the
-schematic in CI again, are not built. The band shift is over its 3 % aim, although every row
-holds, because the switch units' plate wiring is part of the cells.
+The tuning range misses 30 % at two crossings (section Crossings). The band shift is over its
+3 % aim, although every row holds at tt, ss and ff, because the switch units' plate wiring is
+part of the cells.

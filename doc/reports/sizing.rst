@@ -369,9 +369,11 @@ What is left
 ------------
 
 The core is drawn (``cells/vco_core.tcl``), and ``signoff run signoff/vco.toml`` holds every
-binding row on its extracted layout in CI (doc/reports/post_layout.rst). The rows on the
-schematic are not held in CI until ``make schematic`` is built, and the narrow-pair and
-open-band-gate faults are not planted yet. The Verilog-A model, and with it the
+binding row on its extracted layout in CI (doc/reports/post_layout.rst), and ``make schematic``
+holds the same rows on the schematic. The narrow-pair fault is caught by the settling and
+amplitude rows and the open-band-gate fault by the step row, while the overlap row does not
+see the open gate. At two crossings of the specification's ranges, ss_low and ff_hot, the
+extracted core's tuning range is under 30 %. The Verilog-A model, and with it the
 ``model_agreement`` row, is not built. The bank unit's Con/Coff and Q are compared with the
 hand formula in ``signoff run signoff/bank.toml`` (doc/datasheet_bank.rst). The study's figures
 in the sections above, except the crossings, predate the move of the bank into its cells, and

@@ -80,7 +80,11 @@ Device A has its drain on `outp` and its gate on `outn`, and device B the revers
 
     tclsh sizing/study.tcl -jobs 2 -out build/study/base
 
-which takes about 8 CPU-minutes. doc/reports/post_layout.rst gives every row on the extracted core beside the schematic's, with the wiring budgets.
+which takes about 8 CPU-minutes. `make crossings` runs the same study on the merged extracted core at the crossings of the specification's ranges (ss_cold, ff_hot, ss_low and ff_high), outside CI; `make crossings CORE=cells/vco_core.spice` runs it on the schematic. doc/reports/post_layout.rst gives every row on the extracted core beside the schematic's, with the wiring budgets, the planted faults and the crossings.
+
+`make schematic` holds the same rows on the schematic: it runs `signoff sim signoff/vco.toml startup startup_mc band kvco --schematic` into `build/schematic` and `checks/schematic_rows.tcl` reads signoff's own table (`build/schematic/spec/table.md`). It compares no figure with a limit itself. Every binding row must read met, and a row that `signoff/pending` holds is printed with its reason. `make test` runs it after the signoff runs.
+
+`signoff/vco.toml` also plants two faults in copies of the project, from the patches in `tests/faults`: `narrow_pair` cuts both core pairs' fingers from 15 to 5 um, with one entry against settling and one against amplitude, and `open_band_gate` leaves unit 1's gate line out of the bank, with one entry against band_step and one against band_overlap. doc/reports/post_layout.rst gives what each faulted run prints. The overlap entry is not caught and stays in `signoff/pending`.
 
 Magic's "rc" extraction gives no usable netlist of the core, so the configuration extracts with "c", and `checks/path_resistance.tcl` counts the resistance of each tank bus and of each bank plate's path to its switch from the drawn metal:
 
