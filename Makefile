@@ -5,10 +5,12 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS := pair_n pair_p core_pair_n core_pair_p tail_mirror \
 	switch_unit_1 switch_unit_2 switch_unit_3 switch_unit_4 bank varactor_unit varactor_bank vco_core
-CONFIGS := pair bank vco
+CONFIGS := pair bank vco spiral
 PACKAGE := $(wildcard numtank/*.tcl)
 
 GDS := $(CELLS:%=build/gds/%.gds)
+SPIRALS := $(shell sed -n 's/^ *\(spiral_[a-z0-9_]*\) *{.*/\1/p' cells/spiral_sweep.tcl)
+SPIRAL_GDS := $(SPIRALS:%=build/gds/%.gds)
 MERGED := build/extracted/vco_core_merged.spice
 TANK_CELLS := bank varactor_bank core_pair_n core_pair_p
 CELL_NETLISTS := $(TANK_CELLS:%=build/extracted/magic/%.spice)
@@ -18,10 +20,10 @@ MODELS := build/models/coil.spice
 .PHONY: all gds models test unit signoff schematic crossings datasheet clean
 .DELETE_ON_ERROR:
 
-all: $(GDS) $(MODELS) $(MERGED) $(CELL_NETLISTS)
+all: $(GDS) $(SPIRAL_GDS) $(MODELS) $(MERGED) $(CELL_NETLISTS)
 
 # The cells alone and the coil model, for faults that must not run the match
-gds: $(GDS)
+gds: $(GDS) $(SPIRAL_GDS)
 models: $(MODELS)
 
 # VCO coil, symmetric 3 turns with the met4 shunt
@@ -35,6 +37,14 @@ build/gds/%.gds: cells/%.tcl $(PACKAGE)
 	@$(MAGIC) $< > build/log/$*.log 2>&1 </dev/null || { tail -20 build/log/$*.log; exit 1; }
 	@grep -q "^Error\|numtank:" build/log/$*.log && { grep "^Error\|numtank:" build/log/$*.log; rm -f $@; exit 1; } || true
 	@test -s $@ || { echo "no GDS written for $*"; exit 1; }
+
+# The spiral sweep, every coil of cells/spiral_sweep.tcl in one Magic run
+$(SPIRAL_GDS) &: cells/spiral_cells.tcl cells/spiral_sweep.tcl $(PACKAGE)
+	@mkdir -p build/gds build/log
+	@echo "building the spiral sweep"
+	@$(MAGIC) cells/spiral_cells.tcl > build/log/spiral_cells.log 2>&1 </dev/null || { tail -20 build/log/spiral_cells.log; exit 1; }
+	@grep -q "^Error\|numtank:" build/log/spiral_cells.log && { grep "^Error\|numtank:" build/log/spiral_cells.log; rm -f $(SPIRAL_GDS); exit 1; } || true
+	@for gds in $(SPIRAL_GDS); do test -s $$gds || { echo "no GDS written for $$gds"; exit 1; }; done
 
 # The varactor bank draws its units with the unit's own script
 build/gds/varactor_bank.gds: cells/varactor_unit.tcl

@@ -1,6 +1,6 @@
 # numtank
 
-numtank is a Tcl package for Magic 8.3 that draws the cells an LC oscillator needs on SKY130 thick-oxide devices (nfet_g5v0d10v5 and pfet_g5v0d10v5 at 3.3 V). Every shape is painted with Magic's box and paint commands on the kit's layer types, and no kit generator or kit cell is used. The library is proven by one VCO for the DVB-H local oscillator, 948 to 1396 MHz, which is still being built: its core is held to every row on the schematic in CI and is drawn, and the spiral and the whole VCO are not drawn yet.
+numtank is a Tcl package for Magic 8.3 that draws the cells an LC oscillator needs on SKY130 thick-oxide devices (nfet_g5v0d10v5 and pfet_g5v0d10v5 at 3.3 V). Every shape is painted with Magic's box and paint commands on the kit's layer types, and no kit generator or kit cell is used. The library is proven by one VCO for the DVB-H local oscillator, 948 to 1396 MHz, which is still being built: its core is drawn and held to every row on its extracted layout in CI, the generator draws the coils, and the whole VCO with its spiral is not assembled yet.
 
 ## What you need
 
@@ -45,6 +45,8 @@ All sizes are in um on the 5 nm grid. Each procedure checks its inputs before it
 | `via_tower from to x0 y0 x1 y1` | a stack of vias from one metal up to another over a box, with pads that meet the area rules |
 | `stacked_bus x0 y0 x1 y1 ?vias?` | a met4 bus with met5 over it, joined by via4 fields |
 | `switch_unit side ?-x -y -track -through -labels?` | a switched MIM unit: two MIMs, the 20-finger series switch with end dummies in a P+ ring, the plate shunts, the bias resistors and the two-inverter driver |
+| `spiral style turns radius width spacing ?-x -y -shunt -labels?` | an octagonal met5 coil with 45-degree corners, centred at (x, y): `symmetric` (whole turns, met4 crossunders on the axis, both ends on the bottom flat, the tap on the axis) or `plain` (any multiple of half a turn, a met4 underpass from the inner end, the tap off the axis), with an optional met4 shunt under the winding; the ends `p` and `n` and the tap `ct` are labelled on met5 |
+| `spiral_path style turns radius width spacing` | paints nothing: the coil's centre line on the 5 nm grid, its met4 runs and via4 landings, its ends and tap, and its length on each metal, which the drawing, the model writer and the checks share |
 | `write_paths file budget paths` | writes nothing in the layout: the paths file that `checks/path_resistance.tcl` measures, from the windows and terminals that `switch_unit` and `cells/vco_core.tcl` give |
 | `order_check order`, `centroid_check order` | the strip roles of an order, and the matched-pair rules |
 | `grid_check what pairs`, `options what defaults arguments` | the shared refusals: a value that is not a number or lies off the grid, and an unknown or unpaired option |
@@ -105,6 +107,12 @@ The check flattens the cell with Magic, cuts the metal of each path's window on 
 | `kvco` | every sub-band a step below and above mid-control (`.param step`, 0.1 V) | kvco_mhz_per_v |
 
 The post scripts measure the waveforms with `benches/envelope.tcl` (amplitude and settle time; a run that has not reached a steady oscillation prints the run's length as its settle time and the least peak of its last window as its amplitude, so that a core that never starts still completes its run with failing figures), `sizing/frequency.tcl` (rising zero crossings) and `benches/tuning.tcl` (FFT peak, LC estimate, drift check, band figures and Kvco). The simulated time of each bench is costed in doc/costs.rst.
+
+## Spiral inductors
+
+`radius` is the outer edge's distance from the centre across the flats, so the VCO's coil, 410 um across, is `spiral symmetric 3 205 25 2 -shunt 1`. Width and spacing must be whole 0.01 um, so that every edge and the axis crossings lie on the grid, and each is refused below the met5 rule of 1.6 um. A plain coil of a half-turn count lands its underpass one pitch above its top flat. `cells/spiral_sweep.tcl` lists the 12 coils of the sweep, from the referenced 3.5-turn coil (`spiral_ref`, plain, radius 150, 15 um at 2 um) and the VCO's coil (`spiral_vco`) to coils with the style, turns, radius, width and spacing each varied. `cells/spiral_cells.tcl` draws them all in one Magic run, and `cells/spiral_schematic.tcl` typed out their schematics, each a `spiral_coil` instance whose parameters carry the geometry.
+
+`signoff/spiral.toml` runs DRC of every coil on Magic and on KLayout's full deck, and plants the `spacing_cut` fault, a patch that narrows one gap of every coil to 1.0 um, which DRC must catch. signoff's sky130 extraction has no inductor device and Magic reads a winding as one net that shorts its ends, so the LVS and PEX items stay in `signoff/pending` with reasons that start with 'tool:'.
 
 ## Layout check
 
