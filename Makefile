@@ -14,7 +14,7 @@ SPIRAL_GDS := $(SPIRALS:%=build/gds/%.gds)
 MERGED := build/extracted/vco_core_merged.spice
 TANK_CELLS := bank varactor_bank core_pair_n core_pair_p
 CELL_NETLISTS := $(TANK_CELLS:%=build/extracted/magic/%.spice)
-COIL := -turns 3 -outer 410 -width 25 -spacing 2 -shunt 1
+COIL := -style symmetric -turns 3 -radius 205 -width 25 -spacing 2 -shunt 1
 MODELS := build/models/coil.spice
 
 .PHONY: all gds models test unit signoff schematic crossings datasheet clean
@@ -26,8 +26,9 @@ all: $(GDS) $(SPIRAL_GDS) $(MODELS) $(MERGED) $(CELL_NETLISTS)
 gds: $(GDS) $(SPIRAL_GDS)
 models: $(MODELS)
 
-# VCO coil, symmetric 3 turns with the met4 shunt
-build/models/coil.spice: models/coil_model.tcl sizing/coil_l.tcl sizing/coil_r.tcl Makefile
+# VCO coil, symmetric 3 turns with the met4 shunt, modelled from the package's
+# drawing, which the writer loads whole
+build/models/coil.spice: models/coil_model.tcl sizing/coil_l.tcl sizing/coil_r.tcl $(PACKAGE) Makefile
 	@mkdir -p build/models
 	tclsh models/coil_model.tcl $(COIL) -output $@
 
@@ -91,8 +92,9 @@ schematic: all
 # Start-up in every sub-band at the crossings of the specification's ranges, outside
 # CI, on the merged extracted core unless CORE names another netlist
 CORE ?= $(MERGED)
+VCO_OPTIONS := $(shell sed -n 's/^options = "\(.*\)"$$/\1/p' signoff/vco.toml)
 crossings: $(MODELS) $(MERGED)
-	tclsh sizing/study.tcl -core $(CORE) -options "gmin=1e-10 trtol=1" -corners "ss_cold ff_hot ss_low ff_high" \
+	tclsh sizing/study.tcl -core $(CORE) -options "$(VCO_OPTIONS)" -corners "ss_cold ff_hot ss_low ff_high" \
 	    -jobs $(or $(JOBS),2) -out build/study/crossings
 
 # vco_core as Magic extracts it, with its parallel fingers merged for the benches

@@ -8,7 +8,7 @@ bench, a netlist or a fault changes.
 
 The seconds were measured by rerunning each deck that the runs wrote (``run.sp`` with its
 ``cells.spice`` and signoff's ``.spiceinit``) with ``ngspice -b``, four at a time on an 8-core
-machine, with the options of ``signoff/vco.toml`` (``gmin=1e-10 trtol=1 rshunt=1e15``). Each row
+machine, with the options of ``signoff/vco.toml`` (``gmin=1e-10 trtol=1 rshunt=1e15 chgtol=1e-16``). Each row
 times the slowest corner, or the slowest of four mismatch samples, and counts it at every corner
 or sample. A startup run holds three transients of 300 ns, a startup_mc sample one transient of
 200 ns, and a band or kvco run ten transients of 50 ns, one for each sub-band at each of its two
@@ -18,26 +18,29 @@ that ``signoff run signoff/bank.toml`` reported for its two decks and posts at o
 ================================================  =====  ==========  ===========
 run                                               count  s each      CPU seconds
 ================================================  =====  ==========  ===========
-startup at tt, ss or ff, extracted                3      28.6        86
-startup_mc sample at tt, extracted                40     5.0         201
-band at tt, ss or ff, extracted                   3      17.6        53
-kvco at tt, ss or ff, extracted                   3      17.5        52
-faults: the clean copy's benches, extracted       1      392         392
-faults: narrow_pair startup, two entries          6      22.5        135
-faults: open_band_gate band, two entries          6      58.9        353
-startup at tt, ss or ff, schematic                3      32.7        98
-startup_mc sample at tt, schematic                40     6.8         272
-band at tt, ss or ff, schematic                   3      21.1        63
-kvco at tt, ss or ff, schematic                   3      20.0        60
+startup at tt, ss or ff, extracted                3      40.2        121
+startup_mc sample at tt, extracted                40     6.0         240
+band at tt, ss or ff, extracted                   3      32.0        96
+kvco at tt, ss or ff, extracted                   3      32.0        96
+faults: the clean copy's benches, extracted       1      553         553
+faults: narrow_pair startup, two entries          6      27.2        163
+faults: open_band_gate band, two entries          6      107.9       647
+startup at tt, ss or ff, schematic                3      65.6        197
+startup_mc sample at tt, schematic                40     8.8         352
+band at tt, ss or ff, schematic                   3      43.0        129
+kvco at tt, ss or ff, schematic                   3      45.0        135
 switch_ac and varactor_ac, extracted              3      2.1         6
-total                                                                1771
+total                                                                2735
 ================================================  =====  ==========  ===========
 
-On 2 cores the total is about 15 minutes, against the 45-minute budget. The faults check first
+On 2 cores the total is about 23 minutes, against the 45-minute budget. The ff runs are the
+slowest since ``chgtol`` was lowered to 1e-16 C and the coil model was written from the drawn coil
+(they took 17.6 to 28.6 s on the merged netlist before). The spiral configuration simulates
+nothing. The faults check first
 reruns every bench on a clean copy, then only the bench of each entry's row on its faulted copy.
 The open gate's band runs take signoff's own extraction of the faulted layout, one instance a
 finger, because ``signoff extract`` refuses a layout that does not match its schematic, so they
-take three times as long as the band runs on the merged netlist.
+take about three times as long as the band runs on the merged netlist.
 
 The benches on the extracted core run Magic's netlist with its identical parallel fingers merged
 (``benches/merge_fingers.tcl``). Magic writes each of the core's 283 transistor fingers as an

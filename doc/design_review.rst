@@ -49,19 +49,19 @@ has a layout.
      - high
      - ``band_step`` (each sub-band at least 30 MHz below the one above, at the top of the control range) joins the tuning-range rows. The fault opens unit 1's gate instead, with one entry against ``band_step`` and one against ``band_overlap`` that is a listed miss where the overlap margin hides it. The patched run must complete.
      - ``open_band_gate`` fault entries
-     - closed for band_step: on the laid-out core ``open_band_gate_step`` catches the fault with a step of 0.97 to 3.15 MHz between sub-bands 0 and 1. ``open_band_gate_overlap`` is not caught, because sub-bands 0 and 1 lie on top of each other and the least overlap stays at 51.51 MHz or more, and it is listed in ``signoff/pending`` with its figures. The floating gate sits at 0 V through ngspice's ``rshunt`` of 1e15 ohm, which moves no figure of the clean core
+     - closed for band_step: on the laid-out core ``open_band_gate_step`` catches the fault with a step of 0.92 to 3.07 MHz between sub-bands 0 and 1. ``open_band_gate_overlap`` is not caught, because sub-bands 0 and 1 lie on top of each other and the least overlap stays at 51.45 MHz or more, and it is listed in ``signoff/pending`` with its figures. The floating gate sits at 0 V through ngspice's ``rshunt`` of 1e15 ohm, which moves no figure of the clean core
    * - DR5
      - A coil that is mirror-symmetric about its ports can hold only whole turns, yet the plan drew the referenced 3.5-turn coil in that style.
      - high
      - The generator has two styles. The symmetric style takes whole turns, is used by the VCO and refuses 3.5 with one clear error. The plain style takes half turns with an underpass and an off-axis tap, and it draws the referenced geometry.
      - generator tests for the refusal and for the referenced coil drawn DRC-clean
-     - open: spiral generator not built
+     - closed: ``spiral-symmetric-half-turn`` refuses a symmetric coil of 3.5 turns with one line, and the referenced coil is drawn in the plain style (``spiral_ref``), clean in Magic's full rules (``spiral-ref-drc``) and in ``signoff run signoff/spiral.toml`` on Magic and KLayout's full deck
    * - DR6
      - The plan took met5 R from the kit's 0.0275 ohm/sq, while Magic extracts 0.029 ohm/sq and 0.38 ohm per via4 cut. The DC comparison is then off by 5.2 to 5.5 % at every point, so the 5 % row can never pass.
      - medium
      - The model's nominal DC R uses Magic's coefficients, so that the comparison tests squares, bends and vias. Corners scale by the kit's res-corner ratio and temperature by tc1, and the DC comparison carries no temperature or skin term.
      - ``r_error_pct`` at all 12 spiral points, and one point against a hand count of squares
-     - open: spiral sweep and bench not built
+     - open: ``models/coil_model.tcl`` takes the DC R from the drawn squares and via4 cuts with Magic's coefficients, and ``tests/coil_model.test`` matches a hand count of a 2-turn coil (3.4603 ohm). ``r_error_pct`` has no value, because Magic 8.3.629's extresist misreads 45-degree metal (a 10 um metal5 bend with 40 um more diagonal reads 0.0699 ohm more where the sheet gives 0.1640 ohm), and ``inductor-sweep-resistance`` is a listed miss (doc/spiral.rst)
    * - DR7
      - ``lc_error_pct`` read device capacitances by instance name. Extraction renumbers the devices, so ngspice fails and every figure of the tune run is void at every corner.
      - medium
@@ -73,7 +73,7 @@ has a layout.
      - high
      - Tune is split into ``band`` (vctrl low and high) and ``kvco`` (mid plus and minus 0.1 V), both started from an .ic. Start-up ends near 120 ns with a 100 ps kick at the end of the ramp. A post script checks the model, Monte Carlo runs in sub-band 4 only and stays out of the schematic check, and the costed table of runs is kept under 45 minutes on 2 cores.
      - the time of each signoff run in the CI log, and the costed table of runs
-     - closed on the extracted core: doc/costs.rst times every simulation that CI runs, 1771 CPU seconds or about 15 minutes on 2 cores. The benches of ``signoff/vco.toml`` on the merged extracted netlist take 392 of them (startup 28.6 s a run of three 300 ns transients, startup_mc 5.0 s a sample of 200 ns, band 17.6 s and kvco 17.5 s with ``trtol=1``), its planted faults 880, ``make schematic`` 493 and the bank benches 6. Magic's netlist as extracted, one instance a finger, cost 4615 CPU seconds for the benches alone, which did not fit; ``benches/merge_fingers.tcl`` merges identical parallel fingers into one instance with ``m`` and ``mult`` and keeps every capacitor
+     - closed on the extracted core: doc/costs.rst times every simulation that CI runs, 2735 CPU seconds or about 23 minutes on 2 cores. The benches of ``signoff/vco.toml`` on the merged extracted netlist take 553 of them (startup 40.2 s a run of three 300 ns transients, startup_mc 6.0 s a sample of 200 ns, band and kvco 32.0 s with ``trtol=1`` and ``chgtol=1e-16``), its planted faults 1363, ``make schematic`` 813 and the bank benches 6. Magic's netlist as extracted, one instance a finger, cost 4615 CPU seconds for the benches alone, which did not fit; ``benches/merge_fingers.tcl`` merges identical parallel fingers into one instance with ``m`` and ``mult`` and keeps every capacitor
    * - DR9
      - The switch unit's .ac bench held one plate at AC ground and drove the other. At tt the formula gives Q 41 (R_on 5.27 ohm, 0.632 pF of MIM in series), but the single-ended drive reads Q 5.6, because the plate shunts of about 211 ohm each then carry current to ground, which they never do at the tank's virtual ground. Con/Coff reads 5.2 against 7.5.
      - high

@@ -2,6 +2,8 @@
 
 namespace eval sizing {}
 
+# Returns the inductance of an octagonal coil from the current-sheet formula.
+# The formula holds for any count of turns, so a plain spiral's half turns too.
 proc sizing::coil_l {args} {
     if {[llength $args] != 4} {
         return -code error -errorcode {SIZING REFUSED} \
@@ -18,10 +20,6 @@ proc sizing::coil_l {args} {
         if {!($value > 0 && $value < Inf)} {
             return -code error -errorcode {SIZING REFUSED} "sizing: $name $value must be above zero"
         }
-    }
-    if {$turns != round($turns)} {
-        return -code error -errorcode {SIZING REFUSED} \
-            "sizing: $turns turns cannot be a symmetric coil, which holds whole turns only"
     }
     set inner [expr {$outer - 2 * $turns * $width - 2 * ($turns - 1) * $spacing}]
     if {$inner <= 0} {

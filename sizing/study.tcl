@@ -12,7 +12,7 @@ proc refuse {message} {
 }
 
 # Read the options
-set options [dict create -core cells/vco_core.spice -coil {-turns 3 -outer 410 -width 25 -spacing 2 -shunt 1} \
+set options [dict create -core cells/vco_core.spice -coil {-style symmetric -turns 3 -radius 205 -width 25 -spacing 2 -shunt 1} \
     -map {} -extra {} -corners {tt ss ff} -jobs 2 -out build/study/base -options {} -timeout 1800]
 if {[llength $argv] % 2} { refuse "options come in pairs: [join [dict keys $options] {, }]" }
 foreach {key value} $argv {

@@ -20,7 +20,14 @@ proc layout::gds_real {bytes} {
 # nm, from the boundaries and boxes of one flat cell. Any other element that
 # carries geometry (a path, a node or an instance) is refused, because
 # skipping it would hide a shape from the ring test.
-proc layout::gds_read {path cell} {
+#
+# In mode polygons the shapes keep their outlines, so that 45-degree edges
+# survive. The dict then holds shapes, "layer/datatype" to a list of flat
+# x y point lists in nm, and texts, a list of {string layer/texttype x y}.
+proc layout::gds_read {path cell {mode rects}} {
+    if {$mode ni {rects polygons}} {
+        error "layout: unknown GDS reading mode '$mode' (known: rects, polygons)"
+    }
     if {![file isfile $path]} {
         error "layout: no layout file $path"
     }
@@ -35,6 +42,7 @@ proc layout::gds_read {path cell} {
     set found 0
     set ended 0
     set shapes [dict create]
+    set texts {}
     set element ""
     while {$offset < $size} {
         if {$offset + 4 > $size} {
@@ -59,6 +67,9 @@ proc layout::gds_read {path cell} {
             8 - 45 {
                 if {$current eq $cell} { set element [dict create kind shape] }
             }
+            12 {
+                if {$current eq $cell && $mode eq "polygons"} { set element [dict create kind text] }
+            }
             9 - 21 {
                 if {$current eq $cell} {
                     set name [expr {$type == 9 ? "PATH" : "NODE"}]
@@ -79,14 +90,29 @@ proc layout::gds_read {path cell} {
             16 {
                 if {$element ne ""} { binary scan $body I* value; dict set element xy $value }
             }
+            22 {
+                if {$element ne ""} { binary scan $body Su value; dict set element datatype $value }
+            }
+            25 {
+                if {$element ne ""} { dict set element string [string trimright $body "\0"] }
+            }
             17 {
                 if {$element ne ""} {
                     if {![dict exists $element layer] || ![dict exists $element datatype] || ![dict exists $element xy]} {
-                        error "layout: $path has a shape without layer or points in $cell"
+                        error "layout: $path has a [dict get $element kind] without layer or points in $cell"
                     }
                     set key [dict get $element layer]/[dict get $element datatype]
-                    foreach rect [polygon_rects [dict get $element xy]] {
-                        dict lappend shapes $key $rect
+                    if {[dict get $element kind] eq "text"} {
+                        if {![dict exists $element string]} {
+                            error "layout: $path has a text without its string in $cell"
+                        }
+                        lappend texts [list [dict get $element string] $key {*}[lrange [dict get $element xy] 0 1]]
+                    } elseif {$mode eq "polygons"} {
+                        dict lappend shapes $key [polygon_points [dict get $element xy]]
+                    } else {
+                        foreach rect [polygon_rects [dict get $element xy]] {
+                            dict lappend shapes $key $rect
+                        }
                     }
                 }
                 set element ""
@@ -109,6 +135,16 @@ proc layout::gds_read {path cell} {
     }
 
     # Database units to nm
+    if {$mode eq "polygons"} {
+        set scaled [dict map {key polygons} $shapes {
+            lmap polygon $polygons { lmap value $polygon {expr {round($value * $nm_per_unit)}} }
+        }]
+        set placed [lmap text $texts {
+            lassign $text string key x y
+            list $string $key [expr {round($x * $nm_per_unit)}] [expr {round($y * $nm_per_unit)}]
+        }]
+        return [dict create shapes $scaled texts $placed]
+    }
     set scaled [dict create]
     dict for {key rects} $shapes {
         foreach rect $rects {

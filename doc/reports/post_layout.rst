@@ -20,43 +20,44 @@ keeps every capacitor and cuts the core's 305 instances to 81, which made the be
 Rows on the schematic and on the extracted core
 -----------------------------------------------
 
-The schematic column comes from ``signoff run signoff/vco.toml`` in the CI run of commit 973d10b,
-the last before the configuration took the layout. The extracted column comes from
-``signoff run signoff/vco.toml`` on the merged netlist of the layout of this commit. Both use the
-options of ``signoff/vco.toml`` (``gmin=1e-10 trtol=1``).
+The schematic column comes from ``make schematic`` and the extracted column from ``signoff run
+signoff/vco.toml``, both on this commit's sources with the coil model that
+``models/coil_model.tcl`` writes from the drawn VCO coil, and with the options of
+``signoff/vco.toml`` (``gmin=1e-10 trtol=1 rshunt=1e15 chgtol=1e-16``).
 
 ===================================  ====================  ====================
 figure                               schematic             extracted ("c")
 ===================================  ====================  ====================
-band at tt (MHz)                     953.20 to 1360.46     925.88 to 1272.64
-band at ss (MHz)                     889.28 to 1290.61     865.09 to 1212.53
-band at ff (MHz)                     1016.37 to 1438.34    984.62 to 1337.55
-tuning range tt, ss, ff (%)          35.21, 36.82, 34.38   31.55, 33.45, 30.40
-least overlap tt, ss, ff (MHz)       49.14, 45.98, 54.06   46.82, 44.50, 50.70
-least step tt, ss, ff (MHz)          54.92, 54.41, 56.47   47.39, 47.60, 47.91
-Kvco at tt, sub-bands 0 to 4         61.2, 48.6, 40.1,     51.3, 41.8, 35.4,
-(MHz/V)                              33.8, 29.4            30.6, 26.9
-Kvco at ss, sub-bands 0 to 4         66.3, 53.1, 44.1,     56.8, 46.9, 39.7,
-(MHz/V)                              37.3, 32.3            34.1, 29.9
-Kvco at ff, sub-bands 0 to 4         56.8, 45.2, 37.3,     46.6, 38.4, 32.5,
-(MHz/V)                              31.6, 27.5            28.1, 24.8
-least amplitude tt, ss, ff (V)       1.551, 0.839, 2.288   1.485, 0.779, 2.233
-longest settle tt, ss, ff (ns)       22.7, 40.0, 16.7      25.2, 47.9, 18.2
-most core current tt, ss, ff (mA)    5.101, 4.661, 5.427   5.096, 4.657, 5.454
-startup_mc, 40 samples (V)           1.545 to 1.785        1.532 to 1.680
-startup_mc, 40 samples (ns)          21.5 to 22.6          23.7 to 25.1
-fft_error_pct, most                  0.029                 0.026
-lc_error_pct, most                   2.43                  2.01
+band at tt (MHz)                     952.46 to 1359.87     925.12 to 1272.04
+band at ss (MHz)                     888.08 to 1288.97     863.91 to 1211.25
+band at ff (MHz)                     1015.91 to 1437.52    984.29 to 1336.61
+tuning range tt, ss, ff (%)          35.24, 36.83, 34.37   31.58, 33.48, 30.36
+least overlap tt, ss, ff (MHz)       48.94, 45.90, 53.74   46.72, 44.42, 50.68
+least step tt, ss, ff (MHz)          54.99, 54.33, 56.59   47.48, 47.51, 47.93
+Kvco at tt, sub-bands 0 to 4         60.9, 48.6, 40.2,     51.1, 41.9, 35.6,
+(MHz/V)                              33.8, 29.4            30.5, 26.9
+Kvco at ss, sub-bands 0 to 4         66.2, 52.9, 44.0,     56.8, 46.8, 39.5,
+(MHz/V)                              37.3, 32.2            34.1, 29.8
+Kvco at ff, sub-bands 0 to 4         56.6, 45.0, 37.2,     46.5, 38.5, 32.4,
+(MHz/V)                              31.5, 27.5            28.1, 25.0
+least amplitude tt, ss, ff (V)       1.529, 0.815, 2.274   1.462, 0.755, 2.218
+longest settle tt, ss, ff (ns)       22.8, 41.0, 16.7      25.3, 49.4, 18.2
+most core current tt, ss, ff (mA)    5.084, 4.665, 5.417   5.088, 4.665, 5.441
+startup_mc, 40 samples (V)           1.524 to 1.764        1.511 to 1.658
+startup_mc, 40 samples (ns)          21.5 to 22.7          23.8 to 25.3
+fft_error_pct, most                  0.029                 0.027
+lc_error_pct, most                   2.30                  1.91
 tail drain at DC, tt, ss, ff (V)     0.752, 0.501, 1.013   0.752, 0.501, 1.013
 ===================================  ====================  ====================
 
-The thinnest row after extraction is the tuning range at ff, 30.40 % against the 30 % limit,
-followed by the Kvco floor at ff in sub-band 4 (24.8 MHz/V against 20). The tail's drain at DC
+The thinnest row after extraction is the tuning range at ff, 30.36 % against the 30 % limit,
+followed by the Kvco floor at ff in sub-band 4 (25.0 MHz/V against 20). The tail's drain at DC
 is the same on both netlists, 0.50 V at ss.
 
-The same benches were run before the merge on Magic's netlist as extracted (the unmerged 283
-fingers), outside CI. At tt, ss and ff every nominal figure above agreed to the digits printed
-except the most core current at ff (5.451 mA unmerged). Over the 40 samples the unmerged
+Before the merge, and with the coil model of the commit before, the same benches were run on
+Magic's netlist as extracted (the unmerged 283 fingers), outside CI. At tt, ss and ff every
+nominal figure agreed with the merged netlist's to the digits printed except the most core
+current at ff (5.451 against 5.454 mA). Over the 40 samples the unmerged
 netlist gave 1.489 to 1.686 V and 24.1 to 25.1 ns. The mismatch draws differ because a merged
 instance draws once with its spread scaled by 1/sqrt(mult), where the fingers drew one by one,
 and the two spreads agree to first order. On one startup deck at tt, run side by side, the two
@@ -143,15 +144,15 @@ schematics. The layout keeps the middle 5 um of each finger's diffusion inside t
 so the buses and the core's wiring stay where they are drawn. At ss the core no longer starts
 in sub-band 4: the envelope falls to about 4e-11 V at mid-control and 3e-11 V at ``vctrl_lo``,
 and the start-up post gives both runs the run's length, 300 ns, and an amplitude of 0 V. Sub-band
-0 at ss swings between 0.46 and 0.75 V without settling. At tt sub-band 4 at ``vctrl_lo`` is
-still growing at 300 ns, and at ff the core starts in every run (2.12 V and 32.5 ns at worst).
+0 at ss swings between 0.06 and 0.17 V without settling. At tt sub-band 4 at ``vctrl_lo`` has not
+settled at 300 ns, and at ff the core starts in every run (2.10 V and 32.8 ns at worst).
 
 ========================  =========================  ==========================================
 entry                     fails                      figure that catches it
 ========================  =========================  ==========================================
 narrow_pair_settling      ``spec:settling``          300 ns against 100 ns (3 of 7 runs out)
 narrow_pair_amplitude     ``spec:amplitude``         0 V against 0.6 V at ss (2 of 8 runs out)
-open_band_gate_step       ``spec:band_step``         0.97 MHz against 30 MHz at ff (3 of 12 out)
+open_band_gate_step       ``spec:band_step``         0.92 MHz against 30 MHz at ff (3 of 12 out)
 open_band_gate_overlap    ``spec:band_overlap``      not caught, a listed miss
 ========================  =========================  ==========================================
 
@@ -162,10 +163,10 @@ the unit stays off in sub-bands 1 to 4. Without it ngspice finds no operating po
 band bench's .ac sweep. The faulted layout no longer matches the schematic, so ``signoff
 extract`` refuses it and the patch also drops the merged netlist from the copy's
 configuration, and the copy's band runs take signoff's own extraction of the faulted layout.
-Sub-band 1 then sits 0.97 to 3.15 MHz below sub-band 0 at the top of the control range, and
-the tuning range falls to 27.34, 28.99 and 26.36 % at tt, ss and ff. Because sub-bands 0 and 1
-now lie on top of each other, their overlap grows (148 to 161 MHz), and the least overlap of the
-other pairs, 51.51 MHz at ss, stays far above 1 MHz. The overlap entry is therefore listed in
+Sub-band 1 then sits 0.92 to 3.07 MHz below sub-band 0 at the top of the control range, and
+the tuning range falls to 27.36, 29.02 and 26.32 % at tt, ss and ff. Because sub-bands 0 and 1
+now lie on top of each other, their overlap grows (148 to 160 MHz), and the least overlap of the
+other pairs, 51.45 MHz at ss, stays far above 1 MHz. The overlap entry is therefore listed in
 ``signoff/pending`` with these figures, and the step entry catches the fault.
 
 Crossings
@@ -173,7 +174,7 @@ Crossings
 
 ``make crossings`` runs the start-up bench in every sub-band at four control points on the
 merged extracted core at the crossings of the specification's ranges (``sizing/study.tcl``
-with the options of ``signoff/vco.toml``, 80 runs, 231 s of wall time with three jobs). All 80
+with the options of ``signoff/vco.toml``, 80 runs, 283 s of wall time with four jobs). All 80
 runs gave figures, and every run of sub-bands 0 and 4 settled. The table gives each corner's
 figures.
 
@@ -181,10 +182,10 @@ figures.
 corner      band (MHz)            range (%)  overlap       step (MHz)  amplitude (V)  settle    current
                                              (MHz)                                    (ns)      (mA)
 ==========  ====================  =========  ============  ==========  =============  ========  ========
-ss_cold     886.7 to 1224.0       32.0       38.6          46.8        1.440          27.5      4.601
-ff_hot      970.9 to 1312.0       29.9       49.3          46.6        1.495          26.0      4.967
-ss_low      926.6 to 1232.8       28.4       55.1          41.2        1.342          32.6      4.664
-ff_high     927.4 to 1323.3       35.2       39.3          53.9        1.793          19.6      5.590
+ss_cold     886.0 to 1223.3       32.0       38.5          46.8        1.413          27.6      4.617
+ff_hot      970.2 to 1310.9       29.9       49.1          46.7        1.476          26.2      4.963
+ss_low      925.7 to 1231.8       28.4       55.0          41.2        1.319          32.9      4.668
+ff_high     926.9 to 1322.7       35.2       39.3          53.9        1.772          19.7      5.592
 ==========  ====================  =========  ============  ==========  =============  ========  ========
 
 The tuning range misses its 30 % at ss_low (ss transistors with the passives at their low
@@ -194,7 +195,8 @@ about 3 points. Both cases are kept as the unit tests ``crossing-ss-low-range`` 
 ``crossing-ff-hot-range``, which run sub-band 4 at ``vctrl_lo`` and sub-band 0 at ``vctrl_hi``
 on the merged extracted core, and both are listed misses in ``tests/misses.txt``.
 
-One attempt to mend the range was made in a scratch copy of the project and not kept. Every
+One attempt to mend the range was made in a scratch copy of the project and not kept, before
+the coil model was written from the drawn coil and before ``chgtol`` was lowered. Every
 MIM side was raised by 7 % (25.4, 24.9, 24.5 and 23.95 um to 27.2, 26.65, 26.2 and 25.65 um, unit
 1 within 0.6 um of the side that the bias line's spacing allows), which lowers fmin and leaves
 fmax nearly where it was. The two crossing tests then read 30.60 % at ss_low and 32.28 % at

@@ -220,7 +220,10 @@ amplitude at ``vctrl_lo`` falls from 1.548 to 1.060 V. Wider traces (``-coil "-t
 74.2 MHz at the bottom and 103.4 MHz at the top at tt, and buys 1.6 % of amplitude at ss. A
 450 um coil (``-outer 450``, 5.35 nH) gains 11 % of amplitude but moves the band down by 77.8 to
 116.6 MHz. Both would need the bank and the varactor scaled by 1/L to return to the band, so the
-410 um, 25 um coil with the shunt was kept.
+410 um, 25 um coil with the shunt was kept. These runs gave the coil model of that time, which
+took ``-outer`` as the diameter across the flats. The model writer now takes the generator's
+options, so the same coils are ``-style symmetric -turns 3 -radius 205`` (or ``-radius 225``) with
+the width, spacing and shunt as above.
 
 Higher bank Con/Coff. Halving the switch width (``-map '{w=20 l=0.5 m=20} {w=20 l=0.5 m=10}'``)
 halves the off-state drain capacitance. The top of the band rises by 24.0 MHz at tt and reaches

@@ -112,7 +112,17 @@ The post scripts measure the waveforms with `benches/envelope.tcl` (amplitude an
 
 `radius` is the outer edge's distance from the centre across the flats, so the VCO's coil, 410 um across, is `spiral symmetric 3 205 25 2 -shunt 1`. Width and spacing must be whole 0.01 um, so that every edge and the axis crossings lie on the grid, and each is refused below the met5 rule of 1.6 um. A plain coil of a half-turn count lands its underpass one pitch above its top flat. `cells/spiral_sweep.tcl` lists the 12 coils of the sweep, from the referenced 3.5-turn coil (`spiral_ref`, plain, radius 150, 15 um at 2 um) and the VCO's coil (`spiral_vco`) to coils with the style, turns, radius, width and spacing each varied. `cells/spiral_cells.tcl` draws them all in one Magic run, and `cells/spiral_schematic.tcl` typed out their schematics, each a `spiral_coil` instance whose parameters carry the geometry.
 
-`signoff/spiral.toml` runs DRC of every coil on Magic and on KLayout's full deck, and plants the `spacing_cut` fault, a patch that narrows one gap of every coil to 1.0 um, which DRC must catch. signoff's sky130 extraction has no inductor device and Magic reads a winding as one net that shorts its ends, so the LVS and PEX items stay in `signoff/pending` with reasons that start with 'tool:'.
+`signoff/spiral.toml` runs DRC of every coil on Magic and on KLayout's full deck, and plants the `spacing_cut` fault, a patch that narrows one gap of every coil to 1.0 um, which DRC must catch. signoff's sky130 extraction has no inductor device and Magic reads a winding as one net that shorts its ends, so the LVS and PEX items and the inductor bench, which signoff runs only on a cell that it can extract, stay in `signoff/pending` with reasons that start with 'tool:'. These commands stand in, and the unit tests run them on every coil:
+
+| command | prints |
+|---|---|
+| `tclsh checks/spiral_recognition.tcl GDS CELL SCHEMATIC` | the coil's style, turns, radius, width and spacing measured from its labelled met5 winding, and each difference from its schematic's `spiral_coil` instance |
+| `tclsh checks/spiral_segments.tcl GDS CELL` | the drawn coil's straight segments from p to n, `metal x0 y0 x1 y1 width` in um |
+| `python3 crosscheck/coil_filaments.py greenhouse SEGMENTS` | the partial-inductance sum over a segment list, `l_nh` |
+| `tclsh checks/spiral_resistance.tcl GDS CELL` | the DC R between the ends from Magic's extresist, `r_magic_ohm`, and refuses a coil with 45-degree edges, which extresist misreads |
+| `tclsh checks/inductor_bench.tcl CELL ...` | for each coil `l_error_pct` (the model writer's L against the sum) and, where Magic gives R, `r_error_pct`, then `points` |
+
+`models/coil_model.tcl` writes a coil's pi model from its drawn centre line, and the Makefile's `COIL` line sets the VCO's coil with the generator's options. doc/spiral.rst describes the styles, the refusals and the sweep's figures.
 
 ## Layout check
 
