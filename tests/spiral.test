@@ -3,9 +3,24 @@
 package require tcltest
 namespace import tcltest::*
 source [file join [file dirname [info script]] helpers.tcl]
-source [file join $::project tests cases spiral_gds.tcl]
+foreach part {gds_read polygon_rects polygon_pieces} {
+    source [file join $::project checks layout $part.tcl]
+}
 lappend auto_path [file join $::project numtank]
 package require numtank
+
+# Reads a coil cell through the project's GDS reader, with the points in um
+proc spiral_gds_read {path cell} {
+    set layout [layout::gds_read $path $cell polygons]
+    set shapes [dict map {key polygons} [dict get $layout shapes] {
+        lmap polygon $polygons {lmap value $polygon {expr {$value / 1000.0}}}
+    }]
+    set texts [lmap text [dict get $layout texts] {
+        lassign $text string key x y
+        list $string $key [expr {$x / 1000.0}] [expr {$y / 1000.0}]
+    }]
+    return [dict create shapes $shapes texts $texts]
+}
 
 set ::spiral_ref {plain 3.5 150 15 2}
 set ::spiral_vco {symmetric 3 205 25 2}
