@@ -2,7 +2,7 @@
 # Path resistance from the drawn metal
 
 set here [file dirname [file normalize [info script]]]
-foreach part {gds_read polygon_rects} {
+foreach part {gds_read polygon_rects resistor_ohms} {
     source [file join $here layout $part.tcl]
 }
 
@@ -312,12 +312,9 @@ proc path::measure {shapes spec work} {
     }
 
     # Solve the mesh with ngspice, one ohm a volt
-    set deck [file join $work mesh.sp]
-    set handle [open $deck w]
-    puts $handle "* path resistance mesh"
-    set index 0
     set names(from) from
     set names(to) 0
+    set resistors {}
     foreach {a b r} $links {
         if {![info exists reached($a)]} {
             continue
@@ -327,22 +324,10 @@ proc path::measure {shapes spec work} {
                 set names($node) n[array size names]
             }
         }
-        puts $handle "R[incr index] $names($a) $names($b) [format %.6e $r]"
+        lappend resistors [list $names($a) $names($b) [format %.6e $r]]
     }
-    puts $handle "I1 0 from 1"
-    puts $handle ".control"
-    puts $handle "set num_threads=1"
-    puts $handle "op"
-    puts $handle "print v(from)"
-    puts $handle ".endc"
-    puts $handle ".end"
-    close $handle
-    if {[catch {exec ngspice -b $deck 2>@1} output]} {
-        error "path: ngspice failed on the mesh: [lindex [split $output \n] end]"
-    }
-    if {![regexp -line {^v\(from\) = (\S+)$} $output - ohms] || ![regexp $number $ohms]} {
-        error "path: ngspice printed no v(from) for the mesh"
-    }
+    set ohms [layout::resistor_ohms [file join $work mesh.sp] "path resistance mesh" $resistors "path: " "the mesh"]
+    set index [llength $resistors]
     return [dict create ohms $ohms cells [array size covered] resistors $index grid [list $nx $ny]]
 }
 

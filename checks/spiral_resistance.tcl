@@ -1,7 +1,7 @@
 # Coil resistance from Magic
 
 set here [file dirname [file normalize [info script]]]
-foreach part {gds_read polygon_rects polygon_pieces} {
+foreach part {gds_read polygon_rects polygon_pieces resistor_ohms} {
     source [file join $here layout $part.tcl]
 }
 
@@ -194,26 +194,8 @@ proc resistance::solve {work name points per_um} {
 
     # Solve for 1 A end to end
     set deck [file join $work $name.sp]
-    set handle [open $deck w]
-    puts $handle "* $name between its ends, from Magic's extresist"
-    set index 0
-    foreach ohms $between {
-        puts $handle "R[incr index] p 0 $ohms"
-    }
-    puts $handle "I1 0 p 1"
-    puts $handle ".control"
-    puts $handle "set num_threads=1"
-    puts $handle "op"
-    puts $handle "print v(p)"
-    puts $handle ".endc"
-    puts $handle ".end"
-    close $handle
-    if {[catch {exec ngspice -b $deck 2>@1} output]} {
-        error "ngspice failed on the network of $name: [lindex [split [string trim $output] \n] end]"
-    }
-    if {![regexp -line {^v\(p\) = (\S+)$} $output - ohms] || ![regexp $number $ohms]} {
-        error "ngspice printed no v(p) for the network of $name"
-    }
+    set ohms [layout::resistor_ohms $deck "$name between its ends, from Magic's extresist" \
+        [lmap ohms $between {list from 0 $ohms}] "" "the network of $name"]
     return $ohms
 }
 
