@@ -12,6 +12,8 @@ GDS := $(CELLS:%=build/gds/%.gds)
 SPIRALS := $(shell sed -n 's/^ *\(spiral_[a-z0-9_]*\) *{.*/\1/p' cells/spiral_sweep.tcl)
 SPIRAL_GDS := $(SPIRALS:%=build/gds/%.gds)
 MERGED := build/extracted/vco_core_merged.spice
+RC_VARACTOR := build/extracted/rc/varactor_bank.spice
+ANODE := build/extracted/vco_core_anode.spice
 TANK_CELLS := bank varactor_bank core_pair_n core_pair_p
 CELL_NETLISTS := $(TANK_CELLS:%=build/extracted/magic/%.spice)
 COIL := -style symmetric -turns 3 -radius 205 -width 25 -spacing 2 -shunt 1
@@ -20,7 +22,7 @@ MODELS := build/models/coil.spice
 .PHONY: all gds models test unit signoff schematic crossings datasheet clean
 .DELETE_ON_ERROR:
 
-all: $(GDS) $(SPIRAL_GDS) $(MODELS) $(MERGED) $(CELL_NETLISTS)
+all: $(GDS) $(SPIRAL_GDS) $(MODELS) $(MERGED) $(ANODE) $(CELL_NETLISTS)
 
 # The cells alone and the coil model, for faults that must not run the match
 gds: $(GDS) $(SPIRAL_GDS)
@@ -103,6 +105,17 @@ $(MERGED): build/gds/vco_core.gds $(wildcard cells/*.spice) signoff/vco.toml ben
 	@signoff extract signoff/vco.toml vco_core -D netlist= --to build/extracted/magic \
 	    > build/log/extract_vco_core.txt 2>&1 || { tail -20 build/log/extract_vco_core.txt; exit 1; }
 	tclsh benches/merge_fingers.tcl build/extracted/magic/vco_core.spice $@
+
+# The merged core with the varactor bank as Magic extracts it with
+# resistance, so that each junction's anode reaches vss through the p-well
+$(RC_VARACTOR): build/gds/varactor_bank.gds $(wildcard cells/*.spice) signoff/bank.toml
+	@mkdir -p build/extracted/rc build/log
+	@signoff extract signoff/bank.toml varactor_bank -D varactor_parasitics=rc --to build/extracted/rc \
+	    > build/log/extract_varactor_rc.txt 2>&1 || { tail -20 build/log/extract_varactor_rc.txt; exit 1; }
+$(ANODE): $(MERGED) $(RC_VARACTOR) benches/splice_cell.tcl benches/merge_fingers.tcl
+	tclsh benches/splice_cell.tcl build/extracted/magic/vco_core.spice cells/vco_core.spice XV $(RC_VARACTOR) \
+	    build/extracted/vco_core_spliced.spice
+	tclsh benches/merge_fingers.tcl build/extracted/vco_core_spliced.spice $@
 
 # The core's cells as Magic extracts them, for the tank wiring check
 build/extracted/magic/bank.spice build/extracted/magic/varactor_bank.spice &: \

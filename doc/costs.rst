@@ -30,10 +30,18 @@ startup_mc sample at tt, schematic                40     8.8         352
 band at tt, ss or ff, schematic                   3      43.0        129
 kvco at tt, ss or ff, schematic                   3      45.0        135
 switch_ac and varactor_ac, extracted              3      2.1         6
-total                                                                2735
+unit tests: startup at ss, anode netlist          1      22.0        22
+unit tests: kvco at tt or ff, anode netlist       2      109.8       220
+unit tests: crossing starts, extracted            4      13.0        52
+total                                                                3009
 ================================================  =====  ==========  ===========
 
-On 2 cores the total is about 23 minutes, against the 45-minute budget. The ff runs are the
+On 2 cores the total is about 25 minutes, against the 45-minute budget. The anode netlist is
+the merged core with the varactor bank's "rc" extraction put in (``tests/anode_path.test``). On
+it the core dies, and its kvco run at ff takes more than three times as long as on the merged
+netlist. The
+crossing starts are the single 300 ns decks of ``tests/crossings.test``, which run without
+signoff's ``.spiceinit``. The ff runs are the
 slowest since ``chgtol`` was lowered to 1e-16 C and the coil model was written from the drawn coil
 (they took 17.6 to 28.6 s on the merged netlist before). The spiral configuration simulates
 nothing. The faults check first

@@ -98,6 +98,12 @@ has a layout.
      - The start-up post gives ``settle_ns`` the run's length whenever the envelope has not reached a steady oscillation, and prints the amplitude that it found. A dead, dying, still-growing or modulated envelope completes the run with these figures, while a missing or garbled waveform fails it. The narrow pair gets a second entry against amplitude at ss, and the open gate's level is ngspice's own.
      - the envelope tests ``dead``, ``dying-kick``, ``dying-slow``, ``slow-growing``, ``modulated`` and ``post-dead``, then the ``narrow_pair`` entries against settling and amplitude
      - closed: a kick's response decaying to 1e-14 V prints ``settle_ns = 120.0`` and its amplitude (``dead``, ``post-dead``). On the laid-out core the narrow pair's runs at ss complete with 300 ns and 0 V, and ``narrow_pair_settling`` and ``narrow_pair_amplitude`` catch it. The open gate's level is ngspice's own, set by ``rshunt``
+   * - DR13
+     - Solid junctions tapped at their rings: 48.8 and 67.6 ohm anode paths stop the core.
+     - high
+     - Striped junctions under 0.5 ohm
+     - ``tests/anode_path.test``
+     - open: tap metal adds 0.6 to 3 pF, losing range or Kvco at ff
    * - R2-1
      - The coil model has no current-crowding term and R is compared only at DC. For the met4-shunted 28 um coil with 2 um gaps at ss the model gives 4 ohm and Q 7.4 at 948 MHz, but crowding (1 + 0.1 (f/fcrit)^2 with fcrit near 355 MHz, a factor of 1.7) gives 5.3 ohm and Q 5.6, so a simulated 0.7 V is about 0.53 V on silicon.
      - high

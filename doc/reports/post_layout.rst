@@ -80,8 +80,8 @@ still holds after the shift, with the tuning range at ff the closest.
 Wiring budgets
 --------------
 
-Magic's "rc" extraction gives no usable netlist of the core (section Resistance extraction), so
-the resistances below are counted from the drawn metal by ``checks/path_resistance.tcl``. It
+The core's own metal is not in the "c" netlist that the benches run, so the resistances below
+are counted from the drawn metal by ``checks/path_resistance.tcl``. It
 flattens the cell with Magic, cuts the metal in each path's window on a grid through every
 edge, joins the cells by their squares and the metals by their cuts with the sheet and cut
 resistances of Magic's technology file (met1 and met2 0.125, met3 and met4 0.047, met5 0.029
@@ -123,13 +123,45 @@ ohm. The plate buses were therefore left as drawn.
 Resistance extraction
 ---------------------
 
-Magic's "rc" extraction of vco_core (``signoff extract`` of a scratch copy of ``signoff/vco.toml``
-with ``parasitics = "rc"``) finishes in 31 s with 26,871 resistors, but its netlist cannot be
-used. Each varactor junction's anode reaches vss only through p-well resistors of 1.0 kohm to
-518 kohm (``Rw4691`` to ``Rw4694`` on the anode of ``X73``). On an earlier extraction the core
-stopped oscillating on that netlist (2 mV left after 50 ns in sub-band 0, against 2.05 V with
-"c"), and one 50 ns transient took 531 to 614 s. The configuration therefore keeps "c", and the
-pending row ``rc:vco:vco_core`` names the limitation with the path check that stands in.
+The "c" netlist ties every well and substrate terminal to its port with no resistance, so it
+ties each varactor junction's anode straight to vss. Magic's "rc" extraction of the varactor
+bank (``signoff extract signoff/bank.toml varactor_bank -D varactor_parasitics=rc``) keeps the
+p-well between each junction and its ring. ``checks/anode_path.tcl`` reads that network with
+each junction's share of the current entering at its anode terminals:
+
+=====================================  ==================  ======================
+path in Magic's "rc" network           figure              budget
+=====================================  ==================  ======================
+left junction (outp) to vss            48.82 ohm           under 0.5 ohm
+right junction (outn) to vss           67.59 ohm           under 0.5 ohm
+half of anode to anode                 56.07 ohm
+each cathode to its MIM's plate        0.914 ohm
+=====================================  ==================  ======================
+
+``make`` puts that netlist into the merged core in place of the bank's devices
+(``build/extracted/vco_core_anode.spice``), and ``tests/anode_path.test`` runs the benches on it
+with ``signoff sim``. The core stops. At ss every start reads 0 V after 300 ns, and the kvco runs
+at tt and ff die within their 50 ns, so Kvco reads -21.5 to -9.1 MHz/V at tt and -6.3 to -1.8
+MHz/V at ff. These tests and the anode budget are listed misses, and the design item
+``rc:vco:vco_core`` stays in ``signoff/pending``. The table of rows above therefore holds only on
+the "c" extraction. With every resistor of the spliced network set to 1 mohm, the anode netlist
+gives the merged core's admittance across outp and outn at 1.1 GHz to 0.01 %
+(``splice-shorted-network``), so the splice itself adds and loses nothing.
+
+Striping the junction does not mend the core within today's tank. A striped junction was drawn
+and extracted outside the repository: 9 rows of 42 N+ stripes of 1.5 by 10 um (5670 um2) between
+contacted P+ taps under the same MIM, with metal 2 cathode straps and anode sheets. Magic's
+network gives it 0.51 ohm of anode path and 0.21 ohm of cathode path, but the tap metal beside
+every stripe and the anode sheets under the bottom plate add 3.06 pF from each cathode to vss,
+against 0.117 pF for the solid junction, and Kvco at ff in sub-band 4 falls to 13.5 MHz/V. In a
+small cell of the same stripes with only a 0.5 um cathode strip on each stripe and no anode
+sheet, the tap metal still adds 0.16 to 0.18 fF per um2 of junction in Magic's extraction, for
+gaps of 0.27 to 0.8 um. With junctions of 4000 to 6000 um2 behind MIMs of 100 to 140 um, each lumped into
+the "c" netlist with 0.2 ohm of cathode path, 0.5 to 0.6 ohm of anode path and 0.6 to 1.2 pF of
+such capacitance, the band runs at ff gave a tuning range of 27.6 to 29.5 % and the kvco runs
+18.5 to 21.4 MHz/V in sub-band 4. These runs were made from scratch scripts that are not kept.
+The range at ff needs fixed capacitance taken out elsewhere in the tank before a tapped junction
+fits.
 
 Planted faults
 --------------
@@ -210,6 +242,8 @@ wiring's off-state capacitance, which the range pays for in every sub-band.
 What is left
 ------------
 
-The tuning range misses 30 % at two crossings (section Crossings). The band shift is over its
+The core stops once the varactors' anode paths are in its netlist (section Resistance
+extraction), and every row above holds only on the "c" extraction. The tuning range misses 30 %
+at two crossings (section Crossings). The band shift is over its
 3 % aim, although every row holds at tt, ss and ff, because the switch units' plate wiring is
 part of the cells.

@@ -88,7 +88,16 @@ which takes about 8 CPU-minutes. `make crossings` runs the same study on the mer
 
 `signoff/vco.toml` also plants two faults in copies of the project, from the patches in `tests/faults`: `narrow_pair` cuts both core pairs' fingers from 15 to 5 um, with one entry against settling and one against amplitude, and `open_band_gate` leaves unit 1's gate line out of the bank, with one entry against band_step and one against band_overlap. doc/reports/post_layout.rst gives what each faulted run prints. The overlap entry is not caught and stays in `signoff/pending`.
 
-Magic's "rc" extraction gives no usable netlist of the core, so the configuration extracts with "c", and `checks/path_resistance.tcl` counts the resistance of each tank bus and of each bank plate's path to its switch from the drawn metal:
+The configuration extracts with "c", which ties every well and substrate terminal to its port with no resistance. Magic's "rc" extraction shows what that hides: each varactor junction's anode reaches vss only through the p-well to its ring, and the core stops (design item `rc:vco:vco_core`). `make` therefore also writes `build/extracted/vco_core_anode.spice`, the merged core with the varactor bank's devices replaced by Magic's "rc" extraction of the bank (`signoff extract signoff/bank.toml varactor_bank -D varactor_parasitics=rc`), which `benches/splice_cell.tcl` puts in under the instance's prefix with the capacitance that couples the bank to the rest of the core:
+
+    tclsh benches/splice_cell.tcl build/extracted/magic/vco_core.spice cells/vco_core.spice XV \
+        build/extracted/rc/varactor_bank.spice build/extracted/vco_core_spliced.spice
+
+`tests/anode_path.test` runs the start-up bench at ss and the kvco bench at tt and ff on that netlist with `signoff sim` and reads signoff's verdict on each row. `checks/anode_path.tcl` measures the path itself in a cell's "rc" netlist: it drives each junction's share of 1 A, by area, into its anode terminal and out at the vss port, and prints the loss resistance of the network as `anode_ohm`, the same for the cathode to its MIM's bottom plate as `cathode_ohm`, half the path between the two units' anodes as `differential_ohm`, and the worst anode figure, and exits with 1 when that is over the budget:
+
+    tclsh checks/anode_path.tcl build/extracted/rc/varactor_bank.spice 0.5
+
+The tank's metal is held by `checks/path_resistance.tcl`, which counts the resistance of each tank bus and of each bank plate's path to its switch from the drawn metal:
 
     tclsh checks/path_resistance.tcl build/gds/vco_core.gds vco_core build/paths/vco_core.paths
 
