@@ -2,9 +2,12 @@ Design review
 =============
 
 The numtank VCO is a complementary cross-coupled LC oscillator on SKY130
-thick-oxide devices, tuned over 948 to 1396 MHz in five sub-bands. Before any
-design work its plan was broken by working concrete cases through it at the
-worst corner, with real loads and parasitics. The table below lists each fault
+thick-oxide devices, tuned in five sub-bands and aimed at 948 to 1396 MHz, the
+specification's stretch rows band_low and band_high, which the extracted core
+does not cover yet (925.12 to 1272.04 MHz at tt, Post-layout report, section
+Rows on the schematic and on the extracted core). Before any design work its
+plan was broken by working concrete cases through it at the worst corner, with
+real loads and parasitics. The table below lists each fault
 that was found, with its fix and the test or run that covers it.
 
 Rows DR1 to DR12 are the faults of Design review of the architecture, and their

@@ -7,9 +7,11 @@ in the floorplan of numtank architecture, section Core layout. The cell is 208.2
 tank bus column, so that the coil current runs straight down the met4 and met5 buses to the
 pairs. ``signoff run signoff/vco.toml`` signs off this layout in CI with parasitics "c". It
 passes DRC on Magic and on KLayout's full deck, LVS with ports and sizes (130 devices and 10
-ports) and PEX, and meets every binding row except ``core_area`` (the whole VCO with its spiral
-is not drawn) and ``model_agreement`` (no Verilog-A model) at tt, ss and ff and over the 40
-mismatch samples.
+ports) and PEX. On that capacitance-only extraction, which ties each varactor anode to vss with
+no resistance, the core meets every binding row except ``core_area`` (the whole VCO with its
+spiral is not drawn) and ``model_agreement`` (no Verilog-A model) at tt, ss and ff and over the
+40 mismatch samples. With the anode paths of Magic's "rc" extraction the core stops (section
+Resistance extraction).
 
 The benches run the netlist that ``make`` writes to ``build/extracted/vco_core_merged.spice``:
 Magic's extraction from ``signoff extract`` with each set of identical parallel fingers merged

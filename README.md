@@ -1,6 +1,6 @@
 # numtank
 
-numtank is a Tcl package for Magic 8.3 that draws the cells an LC oscillator needs on SKY130 thick-oxide devices (nfet_g5v0d10v5 and pfet_g5v0d10v5 at 3.3 V). Every shape is painted with Magic's box and paint commands on the kit's layer types, and no kit generator or kit cell is used. The library is proven by one VCO for the DVB-H local oscillator, 948 to 1396 MHz, which is still being built: its core is drawn and held to every row on its extracted layout in CI, the generator draws the coils, and the whole VCO with its spiral is not assembled yet.
+numtank is a Tcl package for Magic 8.3 that draws the cells an LC oscillator needs on SKY130 thick-oxide devices (nfet_g5v0d10v5 and pfet_g5v0d10v5 at 3.3 V). Every shape is painted with Magic's box and paint commands on the kit's layer types, and no kit generator or kit cell is used. The library is proven by one VCO for the DVB-H local oscillator, which is still being built. The VCO aims at 948 to 1396 MHz, the specification's stretch rows band_low and band_high, which the extracted core does not cover yet (925.12 to 1272.04 MHz at tt, Post-layout report, section Rows on the schematic and on the extracted core). Its core is drawn and held to every row on its capacitance-only extraction in CI, which leaves out the p-well path of the varactor anodes. With that path the core stops oscillating (design item `rc:vco:vco_core`). The generator draws the coils, and the whole VCO with its spiral is not assembled yet.
 
 ## What you need
 
