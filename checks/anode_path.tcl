@@ -9,20 +9,13 @@ namespace eval anode {
     variable number {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$}
 }
 
-# Reads a value with an optional SPICE scale letter
+# Reads a plain number, as Magic writes its values
 proc anode::value {text what} {
     variable number
-    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
-    set lower [string tolower $text]
-    foreach {suffix scale} $scales {
-        if {[string match *$suffix $lower] && [regexp $number [string range $lower 0 end-[string length $suffix]]]} {
-            return [expr {[string range $lower 0 end-[string length $suffix]] * $scale}]
-        }
-    }
-    if {![regexp $number $lower]} {
+    if {![regexp $number $text]} {
         error "anode: $what '$text' is not a number"
     }
-    return [expr {double($lower)}]
+    return [expr {double($text)}]
 }
 
 # Reads the junctions, the resistors and the MIM terminals of one extracted
@@ -96,24 +89,20 @@ proc anode::shunts {names} {
     }]
 }
 
-# Returns the loss resistance of a network when each junction's share of the
-# current, by its area, enters at its own terminal and leaves at ground
+# Returns the loss resistance of a network when each terminal's share of
+# 1 A, each {net amperes}, enters there and leaves at ground
 proc anode::spread {work name resistors ground terminals} {
     lassign [nodes $resistors $ground] names mapped
-    set total 0.0
-    foreach terminal $terminals {
-        set total [expr {$total + [lindex $terminal 1]}]
-    }
     set sources {}
     foreach terminal $terminals {
-        lassign $terminal net area
+        lassign $terminal net amperes
         if {$net eq $ground} {
             continue
         }
         if {![dict exists $names $net]} {
             error "anode: $name: junction terminal $net has no resistor to $ground"
         }
-        lappend sources [list [dict get $names $net] [expr {$area / $total}]]
+        lappend sources [list [dict get $names $net] $amperes]
     }
     if {![llength $sources]} {
         return 0.0
@@ -121,6 +110,17 @@ proc anode::spread {work name resistors ground terminals} {
     lappend mapped {*}[shunts $names]
     return [layout::resistor_ohms [file join $work $name.sp] "$name, each junction's share of 1 A" \
         $mapped "anode: " $name $sources]
+}
+
+# Returns each junction's terminal at index with its share of 1 A by area, times sign
+proc anode::shares {junctions index {sign 1}} {
+    set total 0.0
+    foreach junction $junctions {
+        set total [expr {$total + [lindex $junction 2]}]
+    }
+    return [lmap junction $junctions {
+        list [lindex $junction $index] [expr {$sign * [lindex $junction 2] / $total}]
+    }]
 }
 
 # Measures the anode path from every junction to the ground port and the
@@ -163,8 +163,8 @@ proc anode::measure {path ground work} {
         foreach junction $junctions {
             set area [expr {$area + [lindex $junction 2]}]
         }
-        set anode [spread $work ${net}_anode $resistors $ground [lmap junction $junctions {list [lindex $junction 0] [lindex $junction 2]}]]
-        set cathode [spread $work ${net}_cathode $resistors [lindex $plate 0] [lmap junction $junctions {list [lindex $junction 1] [lindex $junction 2]}]]
+        set anode [spread $work ${net}_anode $resistors $ground [shares $junctions 0]]
+        set cathode [spread $work ${net}_cathode $resistors [lindex $plate 0] [shares $junctions 1]]
         lappend figures [dict create net $net junctions [llength $junctions] area $area anode $anode cathode $cathode]
     }
 
@@ -172,26 +172,8 @@ proc anode::measure {path ground work} {
     set differential ""
     if {[dict size $groups] == 2} {
         lassign [dict values $groups] first second
-        set shares {}
-        foreach group [list $first $second] {
-            set sum 0.0
-            foreach junction $group { set sum [expr {$sum + [lindex $junction 2]}] }
-            lappend shares $sum
-        }
-        lassign [nodes $resistors [lindex $first 0 0]] names mapped
-        set sources {}
-        foreach group [list $first $second] side {1 -1} share $shares {
-            foreach junction $group {
-                set net [lindex $junction 0]
-                if {![dict exists $names $net]} {
-                    error "anode: $path: junction terminal $net has no resistor"
-                }
-                lappend sources [list [dict get $names $net] [expr {$side * [lindex $junction 2] / $share}]]
-            }
-        }
-        lappend mapped {*}[shunts $names]
-        set differential [expr {[layout::resistor_ohms [file join $work differential.sp] "anode to anode" \
-            $mapped "anode: " "the anode to anode path" [lsearch -all -inline -not -regexp $sources {^0 }]] / 2.0}]
+        set terminals [concat [shares $first 0] [shares $second 0 -1]]
+        set differential [expr {[spread $work differential $resistors [lindex $first 0 0] $terminals] / 2.0}]
     }
     return [list $figures $differential]
 }
