@@ -100,7 +100,7 @@ crossings: $(MODELS) $(MERGED)
 	    -jobs $(or $(JOBS),2) -out build/study/crossings
 
 # vco_core as Magic extracts it, with its parallel fingers merged for the benches
-$(MERGED): build/gds/vco_core.gds $(wildcard cells/*.spice) signoff/vco.toml benches/merge_fingers.tcl
+$(MERGED): build/gds/vco_core.gds $(wildcard cells/*.spice) signoff/vco.toml benches/merge_fingers.tcl benches/splice_cell.tcl
 	@mkdir -p build/extracted build/log
 	@signoff extract signoff/vco.toml vco_core -D netlist= --to build/extracted/magic \
 	    > build/log/extract_vco_core.txt 2>&1 || { tail -20 build/log/extract_vco_core.txt; exit 1; }

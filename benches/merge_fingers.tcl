@@ -1,5 +1,7 @@
 # Parallel finger merge for extracted netlists
 
+source [file join [file dirname [file normalize [info script]]] splice_cell.tcl]
+
 namespace eval merge_fingers {
     variable models {sky130_fd_pr__nfet_g5v0d10v5 sky130_fd_pr__pfet_g5v0d10v5}
 }
@@ -11,18 +13,7 @@ namespace eval merge_fingers {
 proc merge_fingers::merge {text} {
     variable models
 
-    # join continuation lines
-    set lines {}
-    foreach line [split $text \n] {
-        if {[string match +* $line]} {
-            if {![llength $lines]} {
-                error "numtank: continuation line with nothing before it"
-            }
-            lset lines end "[lindex $lines end] [string trim [string range $line 1 end]]"
-        } else {
-            lappend lines $line
-        }
-    }
+    set lines [splice_cell::joined $text "the netlist"]
 
     # count identical devices, keeping the first instance's name and place
     set order {}

@@ -128,12 +128,7 @@ proc anode::shares {junctions index {sign 1}} {
 # With two cathode nets it also gives half the path from one unit's anodes to
 # the other's, which the tank's differential current takes.
 proc anode::measure {path ground work} {
-    if {[catch {open $path r} handle]} {
-        error "anode: cannot read $path"
-    }
-    set text [read $handle]
-    close $handle
-    set cell [read_cell $text $path]
+    set cell [read_cell [splice_cell::slurp $path] $path]
     if {$ground ni [dict get $cell ports]} {
         error "anode: $path has no port $ground"
     }
