@@ -33,7 +33,8 @@ switch_ac and varactor_ac, extracted              3      2.1         6
 unit tests: startup at ss, anode netlist          1      22.0        22
 unit tests: kvco at tt or ff, anode netlist       2      109.8       220
 unit tests: crossing starts, extracted            4      13.0        52
-total                                                                3009
+unit tests: junction sidewall and stand-in decks  6      0.3         2
+total                                                                3011
 ================================================  =====  ==========  ===========
 
 On 2 cores the total is about 25 minutes, against the 45-minute budget. The anode netlist is

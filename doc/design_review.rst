@@ -106,7 +106,7 @@ has a layout.
      - high
      - Striped junctions under 0.5 ohm
      - ``tests/anode_path.test``
-     - open: tap metal adds 0.6 to 3 pF, losing range or Kvco at ff
+     - open: 0.5 ohm stripes add 1 pF a unit; range 28.4 % at ff, ss start unsettled
    * - R2-1
      - The coil model has no current-crowding term and R is compared only at DC. For the met4-shunted 28 um coil with 2 um gaps at ss the model gives 4 ohm and Q 7.4 at 948 MHz, but crowding (1 + 0.1 (f/fcrit)^2 with fcrit near 355 MHz, a factor of 1.7) gives 5.3 ohm and Q 5.6, so a simulated 0.7 V is about 0.53 V on silicon.
      - high

@@ -7,20 +7,25 @@ namespace eval numtank {
     }
 }
 
-# Draws one sky130_fd_pr__cap_mim_m3_1 whose top plate is the square of side um
-# at (x, y), on its met3 bottom plate, with the top plate cut through to a met4
-# plate of the same square.
-proc numtank::mim_cap {side x y} {
+# Draws one sky130_fd_pr__cap_mim_m3_1 whose top plate is side um wide and
+# height um tall (a square when height is left out) at (x, y), on its met3
+# bottom plate, with the top plate cut through to a met4 plate of the same size.
+proc numtank::mim_cap {side x y {height {}}} {
     variable rule
     variable mim_rule
-    grid_check {MIM} [list side $side x $x y $y]
+    if {$height eq ""} {
+        set height $side
+    }
+    grid_check {MIM} [list side $side x $x y $y height $height]
     set least [dict get $mim_rule least_side]
-    if {$side < $least} {
-        fail "MIM side $side um is under the kit's least side of $least um"
+    foreach {name value} [list side $side height $height] {
+        if {$value < $least} {
+            fail "MIM $name $value um is under the kit's least side of $least um"
+        }
     }
 
     set x1 [expr {$x + $side}]
-    set y1 [expr {$y + $side}]
+    set y1 [expr {$y + $height}]
     set over [dict get $mim_rule m3_over_capm]
     set inset [dict get $mim_rule capm_over_mimcc]
 
@@ -31,6 +36,6 @@ proc numtank::mim_cap {side x y} {
     rect metal4 $x $y $x1 $y1
 
     set plate [list [snap $x] [snap $y] [snap $x1] [snap $y1]]
-    return [dict create side $side capm $plate met4 $plate \
+    return [dict create side $side height $height capm $plate met4 $plate \
         met3 [list [snap [expr {$x - $over}]] [snap [expr {$y - $over}]] [snap [expr {$x1 + $over}]] [snap [expr {$y1 + $over}]]]]
 }

@@ -28,3 +28,33 @@ proc figure {output name} {
     if {[regexp -line "^$name = (\\S+)\$" $output - value]} { return $value }
     return "none"
 }
+
+# The tank's admittance across outp and outn at 1.1 GHz at the operating
+# point, tt, sub-band 4 at mid-control, run in a folder of work; returns
+# {C_pF R_parallel_ohm}. It needs sizing's corner_header and spice_run.
+proc tank_admittance {work name netlist} {
+    set folder [file join $work $name]
+    file mkdir $folder
+    set locked [sizing::locked_corner [file join $::project signoff vco.limits.toml] tt]
+    set params [lmap {key value} [dict get $locked params] { string cat ".param " $key = [format %.10g $value] }]
+    set handle [open [file join $::project signoff vco.toml]]
+    regexp -line {^options = "([^"]*)"$} [read $handle] - options
+    close $handle
+    set deck [list "* tank admittance on $name" [string trimright [sizing::corner_header tt] \n] {*}$params \
+        ".include [file join $::project build models coil.spice]" ".include $netlist" \
+        "Xdut vdd 0 outp outn vc vdd vdd vdd vdd ibias vco_core" \
+        "Vdd vdd 0 {vdd}" "Iref vdd ibias {iref}" "Vc vc 0 {vctrl_mid}" \
+        "Clp outp 0 {cload}" "Cln outn 0 {cload}" "Iac outn outp DC 0 AC 1" \
+        ".options $options" ".control" "set num_threads=1" "ac lin 1 1.1g 1.1g" \
+        "let y = 1 / (v(outp) - v(outn))" "let c_pf = imag(y) / (2 * pi * 1.1e9) * 1e12" \
+        "let r_ohm = 1 / real(y)" "print c_pf r_ohm" ".endc" ".end"]
+    set values [sizing::spice_values [sizing::spice_run [join $deck \n]]]
+    foreach key {c_pf r_ohm} {
+        if {![dict exists $values $key]} {
+            error "tank admittance on $name printed no $key"
+        }
+    }
+    puts [format "tank across outp and outn on %s: %.4f pF, %.1f ohm in parallel (coil left out)" $name \
+        [dict get $values c_pf] [dict get $values r_ohm]]
+    return [list [dict get $values c_pf] [dict get $values r_ohm]]
+}

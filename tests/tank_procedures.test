@@ -101,6 +101,14 @@ test mim-side-under {a MIM side of 1.995 um, just under the kit's least, is refu
     refusal {numtank::mim_cap 1.995 0 0} {under the kit's least side of 2.0 um}
 } -result {refused 1 1 1 0}
 
+test mim-height-under {a MIM height of 1.995 um, just under the kit's least, is refused} -body {
+    refusal {numtank::mim_cap 20 0 0 1.995} {MIM height 1.995 um is under the kit's least side of 2.0 um}
+} -result {refused 1 1 1 0}
+
+test mim-height-off-grid {a MIM height off the 5 nm grid is refused} -body {
+    refusal {numtank::mim_cap 20 0 0 30.502} {height 30.502 um must lie on the 0.005 um grid}
+} -result {refused 1 1 1 0}
+
 test mim-side-not-number {a MIM side that is not a number is refused} -body {
     refusal {numtank::mim_cap wide 0 0} {side 'wide' is not a number}
 } -result {refused 1 1 1 0}
@@ -176,6 +184,35 @@ test junction-off-grid {a junction side off the 5 nm grid is refused} -body {
     refusal {numtank::junction 84.001 0 0} {side 84.001 um must lie on the 0.005 um grid}
 } -result {refused 1 1 1 0}
 
+test striped-width-under {striped stripes of 0.315 um, just under their contact pad, are refused} -body {
+    refusal {numtank::striped_junction 0.315 5 4 2 0 0} {width 0.315 um is under its contact pad \(0.320 um\)}
+} -result {refused 1 1 1 0}
+
+test striped-length-under {striped stripes 1.425 um long, just under their contact and strap, are refused} -body {
+    refusal {numtank::striped_junction 1.5 1.425 4 2 0 0} {length 1.425 um is under its contact and strap \(1.430 um\)}
+} -result {refused 1 1 1 0}
+
+test striped-least {stripes of 0.32 by 1.43 um, the least the rules allow, are drawn clean} -body {
+    set result [tank_measure {numtank::striped_junction 0.32 1.43 2 1 0 0} {ndiode}]
+    list [dict get $result errors] [llength [dict get $result devices]]
+} -result {0 2}
+
+test striped-count-zero {a striped junction of no stripes is refused} -body {
+    refusal {numtank::striped_junction 1.5 5 0 2 0 0} {stripes '0' is not a whole number of at least 1}
+} -result {refused 1 1 1 0}
+
+test striped-rows-not-whole {a striped junction of 1.5 rows is refused} -body {
+    refusal {numtank::striped_junction 1.5 5 4 1.5 0 0} {rows '1.5' is not a whole number of at least 1}
+} -result {refused 1 1 1 0}
+
+test striped-off-grid {a stripe width off the 5 nm grid is refused} -body {
+    refusal {numtank::striped_junction 1.502 5 4 2 0 0} {width 1.502 um must lie on the 0.005 um grid}
+} -result {refused 1 1 1 0}
+
+test striped-not-number {a stripe length that is not a number is refused} -body {
+    refusal {numtank::striped_junction 1.5 long 4 2 0 0} {length 'long' is not a number}
+} -result {refused 1 1 1 0}
+
 puts "measuring drawn tank devices"
 
 test mim-drawn {a 25.4 um MIM reads back at its side, with its plates, and extracts as the kit's cap} -body {
@@ -191,6 +228,16 @@ test mim-drawn {a 25.4 um MIM reads back at its side, with its plates, and extra
         [dict get $result errors] [llength [dict get $result devices]] [lindex $device 3] \
         [same_length [device_parameter $device w] 25.4] [same_length [device_parameter $device l] 25.4]
 } -result {1 1 1 1 1 1 1 1 0 1 sky130_fd_pr__cap_mim_m3_1 1 1}
+
+test mim-drawn-height {a MIM 20 um wide and 30.5 um tall reads back at both sizes and extracts with that w and l} -body {
+    set result [tank_measure {numtank::mim_cap 20 1 2 30.5} {mimcap}]
+    lassign [dict get $result boxes mimcap] c0 c1 c2 c3
+    set device [lindex [dict get $result devices] 0]
+    set sizes [lsort -real [list [device_parameter $device w] [device_parameter $device l]]]
+    list [same_length [expr {$c2 - $c0}] 20] [same_length [expr {$c3 - $c1}] 30.5] \
+        [dict get $result drawn height] [dict get $result errors] \
+        [same_length [lindex $sizes 0] 20] [same_length [lindex $sizes 1] 30.5]
+} -result {1 1 30.5 0 1 1}
 
 test resistor-drawn-high {a 4.3 um high_po 1.41 resistor reads back at its width and extracts with l 4.3} -body {
     set result [tank_measure {numtank::poly_resistor high_po_1p41 4.3 2 3} {xhrpoly xpc metal1}]
@@ -226,5 +273,26 @@ test junction-drawn {a 12.5 um junction reads back at its side, area and perimet
         [dict get $result errors] [llength [dict get $result devices]] [lindex $device 3] \
         [same_length [expr {[device_parameter $device area] / 1e12}] 156.25] [same_length [expr {[device_parameter $device perim] / 1e6}] 50]
 } -result {1 1 1 1 1 1 0 1 sky130_fd_pr__diode_pw2nd_05v5 1 1}
+
+test striped-drawn {2 rows of 4 stripes of 1.5 by 5 um extract as 8 junctions whose area and perimeter add up to the drawn figures, inside the returned box} -body {
+    set result [tank_measure {numtank::striped_junction 1.5 5 4 2 1 2} {ndiode metal1 metal2}]
+    set boxes [dict get $result boxes]
+    set drawn [dict get $result drawn]
+    set devices [dict get $result devices]
+    set area 0.0
+    set perimeter 0.0
+    foreach device $devices {
+        set area [expr {$area + [device_parameter $device area] / 1e12}]
+        set perimeter [expr {$perimeter + [device_parameter $device perim] / 1e6}]
+    }
+    lassign [dict get $drawn box] x0 y0 x1 y1
+    lassign [dict get $boxes metal2] s0 - s2 -
+    lassign [dict get $boxes metal1] - m1 - m3
+    list [dict get $result errors] [llength $devices] [lsort -unique [lmap device $devices {lindex $device 3}]] \
+        [same_length $area 60] [same_length $perimeter 104] \
+        [same_length [dict get $drawn area] 60] [same_length [dict get $drawn perimeter] 104] \
+        [same_length $s0 $x0] [same_length $s2 $x1] [same_length $m1 $y0] [same_length $m3 $y1] \
+        [llength [dict get $drawn straps]] [llength [dict get $drawn bars]] [llength [dict get $drawn collectors]]
+} -result {0 8 sky130_fd_pr__diode_pw2nd_05v5 1 1 1 1 1 1 1 1 2 3 2}
 
 cleanupTests

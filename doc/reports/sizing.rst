@@ -303,13 +303,84 @@ node to ground, or 4.1 kohm across the tank. Against the core's own R_p of 148.7
 the bias resistors carry about 3.6 % of the tank's loss (the design review, row DR11, puts it
 at about 3.3 kohm for a 1 kohm resistor).
 
+Varactor budget
+---------------
+
+Each varactor junction's anode is the p-well, which Magic's "rc" extraction gives 4.4 kohm/sq,
+so a junction that holds its anode path under the 0.5 ohm budget must be drawn as N+ stripes
+with a contacted P+ tap beside each (``numtank::striped_junction``). The stripes bring fixed
+capacitance behind the coupling MIM in two ways. The kit's sidewall is 36.0 aF per um of
+perimeter at tt with a grading of 0.0009, so it does not tune, and the tap metal beside every
+stripe couples the cathode to vss. Arrays of 7000 to 9000 um2 were drawn with the procedure,
+written to GDS and extracted by Magic with "c" for the cathode's capacitance to vss, with a
+MIM over the array as in the unit, and with "rc" for the anode path that
+``checks/anode_path.tcl`` reads with the array's metal 1 frame tied to vss along its whole
+length. The path was also counted by hand from the tech file's sheet and contact values
+(spreading in the p-well, the tap li and contacts, and the bars). Each figure is given per um2
+of junction, so that it scales with the area A.
+
+==================  ==========  ==========  ==========  ===============  ============  ===========
+stripes (um)        perimeter   tap metal   sidewall    anode path,      A for 0.5     fixed at
+                    (um/um2)    and MIM     (aF/um2)    Magic and hand   ohm (um2)     that A, a
+                                (aF/um2)                (ohm um2)                      unit (pF)
+==================  ==========  ==========  ==========  ===============  ============  ===========
+1.0 by 5            2.40        155.5       86.4        1473, 1588       3180          0.77
+1.5 by 5            1.73        129.5       62.3        2088, 2595       5190          1.00
+1.5 by 8            1.58        99.8        57.0        3327, 3958       7920          1.24
+2.0 by 12           1.17        73.5        42.0        5332, 6771       13540         1.56
+solid, 84 by 84     0.048       16.6        1.7         48.8 and 67.6    \-            0.129
+                                                        ohm at 7056
+==================  ==========  ==========  ==========  ===============  ============  ===========
+
+The 1.0 by 5 um row has 1.5 um metal 1 bars, the others 0.5 um (1.5 by 8 and 2.0 by 12) or the
+procedure's defaults (1.5 by 5). The area for the budget takes the larger of the two anode
+figures. A frame fed from one end instead of tied along its length adds about 0.6 ohm, and
+Magic's figure per um2 grows with the array (1297, 1531 and 2088 ohm um2 for 16, 64 and 1197
+stripes of 1.5 by 5 um), so each drawn unit must be read again. Every stripe is contacted by
+three cuts at its middle. In the 1.0 by 5 um array with 0.5 um bars, the li on the inner tap
+strips carries 45.9 of the 91.5 aF/um2 that the array's metal adds without the MIM. A junction that meets the budget thus puts 0.8 to
+1.6 pF of fixed capacitance behind each MIM, six to twelve times the solid junction's.
+
+These junctions were lumped into the merged core (area, perimeter, coupling, and a series
+resistance for the anode and cathode paths) and run with the sidewall stand-in of section
+Simulation notes, with ``signoff sim`` of the band and kvco benches at tt and ff and the
+start-up bench at ss. The arrays, their extraction and the lumped copies of the core were made
+by scratch scripts that are not in the repository. The smallest junction that holds Kvco at ff is about 6000 um2 of 1.5 by 5 um
+stripes, which meets the budget (0.35 ohm by Magic, 0.43 ohm by hand, with 0.35 ohm on the
+cathode). Behind a 120 um MIM, with 0.68 pF of coupling and 0.7 ohm in series, it gives a tuning
+range of 29.88 % at tt and 28.39 % at ff and Kvco of 21.7 MHz/V in sub-band 4 at ff. At ss in
+sub-band 4 at ``vctrl_lo`` the envelope still falls by 2.1 % in 100 ns at 0.63 V after 300 ns,
+so the start does not settle. At 7000 um2 the range at ff is 27.60 %. Larger bank units bring
+the range back (31.6 % at ff with units of 26 to 29 um) but lower the band and take the start at
+ss below 0.6 V even with no series resistance, and at 11360 um2 of 1.0 by 5 um stripes the core
+does not start at ss at all. With today's coil, pairs and tail the striped junction's fixed
+capacitance and series loss therefore cost the range at tt and ff and the start at ss. Holding
+them needs loop gain at ss, from the coil's Q, the pairs or the tail, and less fixed capacitance
+elsewhere in the tank, which is a re-plan of the core and not of the varactor alone.
+
 Simulation notes
 ----------------
 
 With a junction of 7000 um2 and 3500 um perimeter, runs at ``vctrl_lo`` stopped on a time step
 too small once the junction reached 0.1 V of forward bias on the negative peaks, with
-ngspice's default options and with gear integration. The junction is now one square of 7056
-um2 with 336 um of perimeter. The ``startup`` bench runs its three cases one after the other,
+ngspice's default options and with gear integration. The cause is ngspice 45's junction
+model. Past FCS x PHP, which is 0.1 V forward for the kit's sidewall, ngspice builds the
+sidewall's depletion charge from the bottom junction's F1, so the charge steps there by about
+0.32 V times the sidewall capacitance. On 10000 um of perimeter a 0.2 V/ns ramp draws 72 uA
+before that point and -14.9 mA after it, with a peak of 0.23 A (``tests/junction_sidewall.test``,
+listed miss ``sidewall-ramp-forward``). A junction of 7056 um2 with no perimeter passes the same
+point smoothly. The junction is now one square of 7056 um2 with 336 um of perimeter, whose step
+the runs ride through. With a striped junction's perimeter in the merged core (7056 um2 and
+10820 um a side, stripes of 1.5 by 10 um) the band runs stopped at every ``vctrl_lo`` point at
+tt and ff with the options of ``signoff/vco.toml``. At tt they stopped there with ``trtol`` of 7,
+with gear, with ``itl4=100`` and with the default ``chgtol`` as well, and with ``trtol`` of 7 two
+of the five at ss stopped too. ``benches/sidewall_cap.tcl``
+writes a stand-in for such a netlist, in which each junction's perimeter is moved out of the
+kit instance into a capacitor of the kit's sidewall at the corner, 36.0 aF per um at tt. The
+kit's sidewall grading of 0.0009 makes that capacitance constant to 0.1 % over the control
+range, and the stand-in leaves out only the sidewall's forward current. With 10000 um of
+perimeter a side, the stand-in gives the core's tank at tt and mid-control within 0.01 %
+(``tests/sidewall_cap.test``). The ``startup`` bench runs its three cases one after the other,
 because three copies in one transient share its time step, and at tt the copy at
 ``vctrl_lo`` then stopped at 95 ns.
 
@@ -376,7 +447,9 @@ binding row on its extracted layout in CI (doc/reports/post_layout.rst), and ``m
 holds the same rows on the schematic. The narrow-pair fault is caught by the settling and
 amplitude rows and the open-band-gate fault by the step row, while the overlap row does not
 see the open gate. At two crossings of the specification's ranges, ss_low and ff_hot, the
-extracted core's tuning range is under 30 %. The Verilog-A model, and with it the
+extracted core's tuning range is under 30 %. The varactor's anode path is the open design
+item ``rc:vco:vco_core``, and section Varactor budget gives why striped junctions alone do not
+close it. The Verilog-A model, and with it the
 ``model_agreement`` row, is not built. The bank unit's Con/Coff and Q are compared with the
 hand formula in ``signoff run signoff/bank.toml`` (doc/datasheet_bank.rst). The study's figures
 in the sections above, except the crossings, predate the move of the bank into its cells, and

@@ -1,0 +1,114 @@
+# Sidewall stand-in tests
+
+package require tcltest
+namespace import tcltest::*
+source [file join [file dirname [info script]] helpers.tcl]
+source [file join $::project benches sidewall_cap.tcl]
+foreach name {corner_header spice_run study_procedures} {
+    source [file join $::project sizing $name.tcl]
+}
+
+set cases [file join $::project tests cases sidewall]
+set work [file join $::scratch sidewall]
+file delete -force $work
+file mkdir $work
+
+# Runs the script on one case; returns {exit-code output}
+proc sidewall_exec {args} {
+    set status 0
+    if {[catch {exec tclsh [file join $::project benches sidewall_cap.tcl] {*}$args 2>@1} output options]} {
+        lassign [dict get $options -errorcode] kind - code
+        set status [expr {$kind eq "CHILDSTATUS" ? $code : -1}]
+        regsub {\nchild process exited abnormally$} $output {} output
+    }
+    return [list $status $output]
+}
+
+# Worked by hand from the kit's files: 3.6001e-11 F/m per um of perimeter at
+# the netlist's scale, the corner's sw_nsd_pw_cj over 1.35e-3, and ctp 1e-5/K
+# from tref 30 C
+set hand [dict create \
+    tt [expr {3.6001e-17 * 1.0 * (1 + 1e-5 * (27 - 30))}] \
+    ss [expr {3.6001e-17 * (0.00135 + 0.0002) / 0.00135 * (1 + 1e-5 * (85 - 30))}] \
+    ff [expr {3.6001e-17 * (0.00135 - 0.00022) / 0.00135 * (1 + 1e-5 * (-40 - 30))}]]
+
+test sidewall-per-um-hand {the sidewall per um at tt, ss and ff agrees with the hand figures to 1e-6} -body {
+    lmap corner {tt ss ff} {
+        expr {abs([sidewall_cap::per_um $corner] / [dict get $hand $corner] - 1) < 1e-6}
+    }
+} -result {1 1 1}
+
+test sidewall-convert {each junction keeps its area, loses its perimeter and gains the capacitor of its perimeter times its count} -body {
+    set out [file join $work two_junctions_tt.spice]
+    lassign [sidewall_exec [file join $cases two_junctions.spice] tt $out] status output
+    set text [splice_cell::slurp $out]
+    set per_um [dict get $hand tt]
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {^(XD|Csw_)} $line]} {
+            lappend lines $line
+        }
+    }
+    set expected [list \
+        "XD1 vss k sky130_fd_pr__diode_pw2nd_05v5 perim=0 area=400" \
+        [format "Csw_XD1 k vss %.6g" [expr {$per_um * 1000}]] \
+        "XD2 vss k sky130_fd_pr__diode_pw2nd_05v5 perim=0 area=100 m=2" \
+        [format "Csw_XD2 k vss %.6g" [expr {$per_um * 250 * 2}]]]
+    list $status [expr {$lines eq $expected}] [regexp -line {^XR k vctrl vss} $text] [regexp -line {^C1 k vss 1e-15$} $text]
+} -result {0 1 1 1}
+
+test sidewall-corners-order {the stand-in's sidewall is largest at ss and least at ff, as the kit's corners order the junction} -body {
+    set values [lmap corner {tt ss ff} { sidewall_cap::per_um $corner }]
+    lassign $values tt ss ff
+    list [expr {$ss > $tt}] [expr {$tt > $ff}]
+} -result {1 1}
+
+test sidewall-refuses-corner {an unknown corner is refused} -body {
+    sidewall_exec [file join $cases two_junctions.spice] ss_cold [file join $work x.spice]
+} -result {1 {numtank: unknown corner 'ss_cold', use one of tt, ss, ff}}
+
+test sidewall-refuses-missing {a missing netlist is refused} -body {
+    lindex [sidewall_exec [file join $cases absent.spice] tt [file join $work x.spice]] 0
+} -result 1
+
+test sidewall-refuses-no-junction {a netlist with no junction is refused} -body {
+    sidewall_exec [file join $cases no_junction.spice] tt [file join $work x.spice]
+} -result {1 {numtank: the netlist holds no sky130_fd_pr__diode_pw2nd_05v5}}
+
+test sidewall-refuses-garbled {a perimeter that is not a number is refused} -body {
+    sidewall_exec [file join $cases garbled_perimeter.spice] tt [file join $work x.spice]
+} -result {1 {numtank: unread parameter 'perim=wide' in: XD1 vss k sky130_fd_pr__diode_pw2nd_05v5 perim=wide area=400}}
+
+test sidewall-refuses-no-perimeter {a junction without its perimeter is refused} -body {
+    sidewall_exec [file join $cases no_perimeter.spice] tt [file join $work x.spice]
+} -result {1 {numtank: junction without area and perimeter: XD1 vss k sky130_fd_pr__diode_pw2nd_05v5 area=400}}
+
+test sidewall-refuses-one-net {a junction line with one net is refused} -body {
+    sidewall_exec [file join $cases one_net.spice] tt [file join $work x.spice]
+} -result {1 {numtank: junction line without two nets: XD1 k sky130_fd_pr__diode_pw2nd_05v5 perim=10 area=4}}
+
+test sidewall-refuses-usage {a call without its three arguments is refused} -body {
+    sidewall_exec [file join $cases two_junctions.spice] tt
+} -result {2 {usage: tclsh benches/sidewall_cap.tcl INPUT CORNER OUTPUT}}
+
+test sidewall-tank-second-simulation {with 10000 um of junction perimeter a side, the stand-in at tt gives the core's tank at mid-control within 0.1 %} -body {
+    # Second simulation of the stand-in: at reverse bias the kit's sidewall is
+    # its capacitance, so the tank must not move. The perimeter is that of a
+    # striped junction, whose 0.36 pF a side moves the tank by about 2 %.
+    set text [splice_cell::slurp [file join $::project build extracted vco_core_merged.spice]]
+    set merged [file join $work striped.spice]
+    set handle [open $merged w]
+    set count [regsub -all {perim=336 } $text {perim=10000 } text]
+    puts -nonewline $handle $text
+    close $handle
+    if {$count != 2} {
+        error "the merged core holds $count junctions of 336 um perimeter, not 2"
+    }
+    set standin [file join $work striped_tt.spice]
+    sidewall_cap::convert $merged tt $standin
+    lassign [tank_admittance $work striped $merged] c_merged r_merged
+    lassign [tank_admittance $work standin $standin] c_standin r_standin
+    list [expr {abs($c_standin / $c_merged - 1) < 0.001}] [expr {abs($r_standin / $r_merged - 1) < 0.001}]
+} -result {1 1}
+
+cleanupTests

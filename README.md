@@ -38,8 +38,9 @@ All sizes are in um on the 5 nm grid. Each procedure checks its inputs before it
 | `cross_pair kind width length order ?x y?` | a cross-coupled pair in one common-centroid row, with its buses, cross-coupling and rings, and the ports labelled on metal |
 | `via_stack via x0 y0 x1 y1` | a via1 or via2 area with both metals |
 | `tail_mirror count width length ?x y?` | a current mirror of `count` units and one reference unit at the row's centre, with end dummies, tail and vss buses on metal 2 and a P+ ring |
-| `mim_cap side x y` | one cap_mim_m3_1 square, the top plate at (x, y), its met3 bottom plate and the via3 field to a met4 plate |
+| `mim_cap side x y ?height?` | one cap_mim_m3_1, a square or side by height um, the top plate at (x, y), its met3 bottom plate and the via3 field to a met4 plate |
 | `junction side x y` | one diode_pw2nd_05v5 square contacted up to metal 2, inside a P+ ring |
+| `striped_junction width length stripes rows x y` | one diode_pw2nd_05v5 as rows of N+ stripes in a closed grid of contacted P+ tap, the anode on metal 1 bars between the rows and collectors at both sides, each stripe's cathode tied to a metal 2 strap along its row that reaches past both collectors |
 | `poly_resistor kind length x y` | an xhigh_po_0p35 or high_po_1p41 resistor of the kit's length l, running up from (x, y), with its contact heads and metal 1 pads |
 | `inverter pwidth nwidth length ?-x -y -mirror?` | a thick-oxide inverter, the pfet in an N-well with its N+ tie ring and the nfet in its P+ ring |
 | `via_tower from to x0 y0 x1 y1` | a stack of vias from one metal up to another over a box, with pads that meet the area rules |
@@ -96,6 +97,10 @@ The configuration extracts with "c", which ties every well and substrate termina
 `tests/anode_path.test` runs the start-up bench at ss and the kvco bench at tt and ff on that netlist with `signoff sim` and reads signoff's verdict on each row. `checks/anode_path.tcl` measures the path itself in a cell's "rc" netlist: it drives each junction's share of 1 A, by area, into its anode terminal and out at the vss port, and prints the loss resistance of the network as `anode_ohm`, the same for the cathode to its MIM's bottom plate as `cathode_ohm`, half the path between the two units' anodes as `differential_ohm`, and the worst anode figure, and exits with 1 when that is over the budget:
 
     tclsh checks/anode_path.tcl build/extracted/rc/varactor_bank.spice 0.5
+
+A junction with a long perimeter cannot be simulated through forward bias in ngspice 45, which steps the sidewall's charge at 0.1 V forward (Core sizing report, section Simulation notes). `benches/sidewall_cap.tcl` writes a stand-in netlist for one corner, with each junction's perimeter moved out of the kit instance into a capacitor of the kit's sidewall at that corner:
+
+    tclsh benches/sidewall_cap.tcl build/extracted/vco_core_merged.spice tt build/extracted/vco_core_sidewall_tt.spice
 
 The tank's metal is held by `checks/path_resistance.tcl`, which counts the resistance of each tank bus and of each bank plate's path to its switch from the drawn metal:
 
