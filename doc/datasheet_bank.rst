@@ -7,7 +7,9 @@ Every figure below was printed by ``signoff run signoff/bank.toml`` on the extra
 the post log of its bench at each corner (``build/signoff/bank/spec/BENCH/CORNER/post.log``).
 The switch units are driven in antiphase at 1172 MHz with the unit switched in and out, and
 R_on comes from a DC run of the switch alone. The varactor unit is read at vctrl_lo,
-vctrl_mid and vctrl_hi. Run ``make datasheet`` after the sign-off run to renew this page.
+vctrl_mid and vctrl_hi on its capacitance-only extraction, which ties the junction's anode
+to vss and leaves out its p-well path to the ring (design item ``rc:vco:vco_core``). Run
+``make datasheet`` after the sign-off run to renew this page.
 
 switch_unit_1
 -------------

@@ -245,7 +245,9 @@ What is left
 ------------
 
 The core stops once the varactors' anode paths are in its netlist (section Resistance
-extraction), and every row above holds only on the "c" extraction. The tuning range misses 30 %
+extraction), and every row above holds only on the "c" extraction. Core sizing report, section
+Varactor budget, gives what a striped junction that meets the anode budget costs the range and
+the start at ss. The tuning range misses 30 %
 at two crossings (section Crossings). The band shift is over its
 3 % aim, although every row holds at tt, ss and ff, because the switch units' plate wiring is
 part of the cells.

@@ -298,7 +298,8 @@ time is 43.2 ns, so the unequal plates account for part of the change. The start
 therefore held with the drawn asymmetry, and the kick alone is no longer the worst start.
 
 The varactor's bias resistors also load the tank. At tt and mid-control ``varactor_ac`` reads
-Q 69.3 at 4.55 pF and 1172 MHz on the extracted unit, which is about 2.07 kohm from each tank
+Q 69.3 at 4.55 pF and 1172 MHz on the unit's capacitance-only extraction, with its anode tied
+to vss, which is about 2.07 kohm from each tank
 node to ground, or 4.1 kohm across the tank. Against the core's own R_p of 148.7 ohm at ss,
 the bias resistors carry about 3.6 % of the tank's loss (the design review, row DR11, puts it
 at about 3.3 kohm for a 1 kohm resistor).
