@@ -34,7 +34,8 @@ proc sidewall_cap::per_um {corner} {
     set process [dict get $corners $corner process]
     set temp [dict get $corners $corner temp]
 
-    # Corner's junction capacitance against its nominal
+    # Corner's junction capacitance against its nominal, at the corner_factor
+    # of 1 that signoff's decks set
     set corner_file [file join $kit parameters_fet_$process.spice]
     set base [kit_value $corner_file {^\.param sw_nsd_pw_cj = \{([-+0-9.eE]+)\+corner_factor} "sw_nsd_pw_cj base"]
     set shift [kit_value $corner_file {^\.param sw_nsd_pw_cj = \{[-+0-9.eE]+\+corner_factor\*([-+0-9.eE]+)\}} "sw_nsd_pw_cj shift"]
