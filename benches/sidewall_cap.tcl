@@ -37,8 +37,11 @@ proc sidewall_cap::per_um {corner} {
     # Corner's junction capacitance against its nominal, at the corner_factor
     # of 1 that signoff's decks set
     set corner_file [file join $kit parameters_fet_$process.spice]
-    set base [kit_value $corner_file {^\.param sw_nsd_pw_cj = \{([-+0-9.eE]+)\+corner_factor} "sw_nsd_pw_cj base"]
-    set shift [kit_value $corner_file {^\.param sw_nsd_pw_cj = \{[-+0-9.eE]+\+corner_factor\*([-+0-9.eE]+)\}} "sw_nsd_pw_cj shift"]
+    set text [splice_cell::slurp $corner_file]
+    if {![regexp -line {^\.param sw_nsd_pw_cj = \{([-+0-9.eE]+)\+corner_factor\*([-+0-9.eE]+)\}} $text - base shift]
+        || ![string is double -strict $base] || ![string is double -strict $shift]} {
+        splice_cell::refuse "no sw_nsd_pw_cj in $corner_file"
+    }
     set nominal [kit_value [file join $kit models_global.spice] {sw_func_nsd_pw_cj = \{sw_nsd_pw_cj/([-+0-9.eE]+)\}} "sw_func_nsd_pw_cj"]
 
     # Sidewall and its temperature term from the junction's model

@@ -14,21 +14,10 @@ set anode_dir [file join $::scratch anode_path]
 file delete -force $anode_dir
 file mkdir $anode_dir
 
-# Runs a command; returns {exit-code output}
-proc anode_exec {args} {
-    set status 0
-    if {[catch {exec {*}$args 2>@1} output options]} {
-        lassign [dict get $options -errorcode] kind - code
-        set status [expr {$kind eq "CHILDSTATUS" ? $code : -1}]
-        regsub {\nchild process exited abnormally$} $output {} output
-    }
-    return [list $status $output]
-}
-
 # Runs the anode path check on a case netlist
 proc anode_run {netlist budget {ground vss}} {
     set path [expr {[file pathtype $netlist] eq "absolute" ? $netlist : [file join $::anode_cases $netlist]}]
-    anode_exec tclsh [file join $::project checks anode_path.tcl] $path $budget $ground \
+    command_status tclsh [file join $::project checks anode_path.tcl] $path $budget $ground \
         [file join $::anode_dir work_[file rootname [file tail $netlist]]]
 }
 
@@ -154,7 +143,7 @@ test splice-garbled {a capacitor line cut short in the cell's netlist is refused
 } -result {1 1}
 
 test splice-missing {a flat netlist that is not there fails the command} -body {
-    lassign [anode_exec tclsh [file join $::project benches splice_cell.tcl] [file join $::anode_dir absent.spice] \
+    lassign [command_status tclsh [file join $::project benches splice_cell.tcl] [file join $::anode_dir absent.spice] \
         [file join $::splice_cases schematic.spice] XU [file join $::splice_cases unit_rc.spice] [file join $::anode_dir out.spice]] status output
     list $status [string match "*cannot read*absent.spice*" $output]
 } -result {1 1}
@@ -184,7 +173,7 @@ puts "running the core with the varactors' anode paths"
 # signoff's verdict on each named row, as it prints it
 proc anode_rows {bench corner rows} {
     set out [file join $::anode_dir ${bench}_$corner]
-    lassign [anode_exec signoff sim [file join $::project signoff vco.toml] $bench --corner $corner \
+    lassign [command_status signoff sim [file join $::project signoff vco.toml] $bench --corner $corner \
         -D netlist=$::anode_netlist --out $out] status output
     puts [lindex [split $output \n] 0]
     set verdicts {}

@@ -23,6 +23,18 @@ proc layout_check {args} {
     return [list $status $output]
 }
 
+# Runs a command; returns {exit-code output}, with -1 for a command that
+# could not run
+proc command_status {args} {
+    set status 0
+    if {[catch {exec {*}$args 2>@1} output options]} {
+        lassign [dict get $options -errorcode] kind - code
+        set status [expr {$kind eq "CHILDSTATUS" ? $code : -1}]
+        regsub {\nchild process exited abnormally$} $output {} output
+    }
+    return [list $status $output]
+}
+
 # Reads "name = value" figures from check output
 proc figure {output name} {
     if {[regexp -line "^$name = (\\S+)\$" $output - value]} { return $value }

@@ -36,14 +36,22 @@ proc sidewall_run {area perimeter} {
     return $values
 }
 
+# Runs the 10000 um junction once for the tests that read it
+proc long_sidewall {} {
+    if {![info exists ::long_sidewall]} {
+        set ::long_sidewall [sidewall_run 1 10000]
+    }
+    return $::long_sidewall
+}
+
 test sidewall-capacitance {a junction of 10000 um perimeter and 1 um2 holds the kit's 36.001 aF/um at 0.3 V reverse, within 1 %} -body {
-    set values [sidewall_run 1 10000]
+    set values [long_sidewall]
     set expected [expr {$::sidewall_af_per_um * 1e-18 * 10000}]
     expr {abs([dict get $values c_ac] / $expected - 1) < 0.01}
 } -result 1
 
 test sidewall-ramp-reverse {below 0.1 V forward the ramp draws C dV/dt through the sidewall, within 5 %} -body {
-    set values [sidewall_run 1 10000]
+    set values [long_sidewall]
     set expected [expr {$::sidewall_af_per_um * 1e-18 * 10000 * $::ramp_v_per_s}]
     expr {abs([dict get $values before] / $expected - 1) < 0.05}
 } -result 1
@@ -51,7 +59,7 @@ test sidewall-ramp-reverse {below 0.1 V forward the ramp draws C dV/dt through t
 test sidewall-ramp-forward {past 0.1 V forward the ramp still draws C dV/dt through the sidewall, within 10 %} -body {
     # ngspice 45 builds the sidewall charge past FCS x PHP from the bottom
     # junction's F1, so the charge steps there and the current jumps
-    set values [sidewall_run 1 10000]
+    set values [long_sidewall]
     set expected [expr {$::sidewall_af_per_um * 1e-18 * 10000 * $::ramp_v_per_s}]
     expr {abs([dict get $values after] / $expected - 1) < 0.1 && abs([dict get $values peak]) < 10 * $expected}
 } -result 1

@@ -28,13 +28,7 @@ proc paths_run {cell file {gds ""}} {
     if {$gds eq ""} {
         set gds [file join $::paths_dir $cell.gds]
     }
-    set status 0
-    if {[catch {exec tclsh [file join $::project checks path_resistance.tcl] $gds $cell $file 2>@1} output options]} {
-        lassign [dict get $options -errorcode] kind - code
-        set status [expr {$kind eq "CHILDSTATUS" ? $code : -1}]
-        regsub {\nchild process exited abnormally$} $output {} output
-    }
-    return [list $status $output]
+    command_status tclsh [file join $::project checks path_resistance.tcl] $gds $cell $file
 }
 
 # Reads the ohms printed for one path

@@ -8,14 +8,8 @@ set rows_cases [file join $::project tests cases schematic_rows]
 
 # Runs the judge on a case table; returns {exit-code output}
 proc rows_run {table {pending pending} {limits limits.toml}} {
-    set status 0
     set arguments [list [file join $::rows_cases $table] [file join $::rows_cases $limits] [file join $::rows_cases $pending] vco]
-    if {[catch {exec tclsh [file join $::project checks schematic_rows.tcl] {*}$arguments 2>@1} output options]} {
-        lassign [dict get $options -errorcode] kind - code
-        set status [expr {$kind eq "CHILDSTATUS" ? $code : -1}]
-        regsub {\nchild process exited abnormally$} $output {} output
-    }
-    return [list $status $output]
+    command_status tclsh [file join $::project checks schematic_rows.tcl] {*}$arguments
 }
 
 test rows-met {every binding row met and a pending one open passes, and a missed stretch row does not count} -body {

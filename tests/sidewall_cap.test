@@ -15,13 +15,7 @@ file mkdir $work
 
 # Runs the script on one case; returns {exit-code output}
 proc sidewall_exec {args} {
-    set status 0
-    if {[catch {exec tclsh [file join $::project benches sidewall_cap.tcl] {*}$args 2>@1} output options]} {
-        lassign [dict get $options -errorcode] kind - code
-        set status [expr {$kind eq "CHILDSTATUS" ? $code : -1}]
-        regsub {\nchild process exited abnormally$} $output {} output
-    }
-    return [list $status $output]
+    command_status tclsh [file join $::project benches sidewall_cap.tcl] {*}$args
 }
 
 # Worked by hand from the kit's files: 3.6001e-11 F/m per um of perimeter at

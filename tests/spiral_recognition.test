@@ -17,13 +17,7 @@ foreach name {width_off turns_off style_off radius_in radius_past unlabelled} {
 
 # Runs the check; returns {exit-code output}
 proc recognition_run {gds cell schematic} {
-    set status 0
-    if {[catch {exec tclsh [file join $::project checks spiral_recognition.tcl] $gds $cell $schematic 2>@1} output options]} {
-        lassign [dict get $options -errorcode] kind - code
-        set status [expr {$kind eq "CHILDSTATUS" ? $code : -1}]
-        regsub {\nchild process exited abnormally$} $output {} output
-    }
-    return [list $status $output]
+    command_status tclsh [file join $::project checks spiral_recognition.tcl] $gds $cell $schematic
 }
 
 proc recognition_case {name {schematic {}}} {

@@ -9,13 +9,7 @@ set wiring_cases [file join $::project tests cases tank_wiring]
 
 # Runs the check command; returns {exit-code output}
 proc wiring_run {args} {
-    set status 0
-    if {[catch {exec tclsh [file join $::project checks tank_wiring.tcl] {*}$args 2>@1} output options]} {
-        lassign [dict get $options -errorcode] kind - code
-        set status [expr {$kind eq "CHILDSTATUS" ? $code : -1}]
-        regsub {\nchild process exited abnormally$} $output {} output
-    }
-    return [list $status $output]
+    command_status tclsh [file join $::project checks tank_wiring.tcl] {*}$args
 }
 
 proc wiring_case {name} {
