@@ -23,7 +23,7 @@ namespace eval numtank {
     }
 }
 
-foreach part {fail snap grid_check options rect device order_check centroid_check finger_row guard_ring via_stack cross_pair mim_cap junction striped_junction poly_resistor inverter switch_unit tail_mirror via_tower stacked_bus write_paths spiral_path spiral_outline spiral} {
+foreach part {fail snap grid_check options rect device order_check centroid_check finger_row guard_ring via_stack cross_pair mim_cap junction striped_junction comb_junction poly_resistor inverter switch_unit tail_mirror via_tower stacked_bus write_paths spiral_path spiral_outline spiral} {
     source [file join $numtank::home $part.tcl]
 }
 unset part

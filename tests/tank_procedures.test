@@ -213,6 +213,40 @@ test striped-not-number {a stripe length that is not a number is refused} -body 
     refusal {numtank::striped_junction 1.5 long 4 2 0 0} {length 'long' is not a number}
 } -result {refused 1 1 1 0}
 
+test comb-width-under {comb stripes of 0.245 um, just under their contact, are refused} -body {
+    refusal {numtank::comb_junction 0.245 40 4 0 0} {width 0.245 um is under its contact and fingers \(0.250 um\)}
+} -result {refused 1 1 1 0}
+
+test comb-width-fingers {with 0.8 um fingers, comb stripes of 1.165 um, just too narrow for their met1 space, are refused} -body {
+    refusal {dict set numtank::comb_rule finger 0.8; dict set numtank::comb_rule tap_finger 0.8; numtank::comb_junction 1.165 40 4 0 0} \
+        {width 1.165 um is under its contact and fingers \(1.170 um\)}
+} -result {refused 1 1 1 0}
+
+test comb-finger-narrow {a comb stripe finger of 0.225 um, just under its mcon's cover, is refused} -body {
+    refusal {dict set numtank::comb_rule finger 0.225; numtank::comb_junction 1.5 40 4 0 0} {finger 0.225 um does not cover its mcon \(0.230 um\)}
+} -result {refused 1 1 1 0}
+
+test comb-length-under {comb stripes 0.41 um long, whose tap strips fall just under the least tap area, are refused} -body {
+    refusal {numtank::comb_junction 1.5 0.41 4 0 0} {length 0.41 um is under its contact and the tap's least area \(0.415 um\)}
+} -result {refused 1 1 1 0}
+
+test comb-least {comb stripes of 0.25 by 0.415 um, the least the rules allow, are drawn clean} -body {
+    set result [tank_measure {numtank::comb_junction 0.25 0.415 2 0 0} {ndiode}]
+    list [dict get $result errors] [llength [dict get $result devices]]
+} -result {0 2}
+
+test comb-count-zero {a comb junction of no stripes is refused} -body {
+    refusal {numtank::comb_junction 1.5 40 0 0 0} {stripes '0' is not a whole number of at least 1}
+} -result {refused 1 1 1 0}
+
+test comb-off-grid {a comb stripe length off the 5 nm grid is refused} -body {
+    refusal {numtank::comb_junction 1.5 40.002 4 0 0} {length 40.002 um must lie on the 0.005 um grid}
+} -result {refused 1 1 1 0}
+
+test comb-not-number {a comb stripe width that is not a number is refused} -body {
+    refusal {numtank::comb_junction wide 40 4 0 0} {width 'wide' is not a number}
+} -result {refused 1 1 1 0}
+
 puts "measuring drawn tank devices"
 
 test mim-drawn {a 25.4 um MIM reads back at its side, with its plates, and extracts as the kit's cap} -body {
@@ -294,5 +328,28 @@ test striped-drawn {2 rows of 4 stripes of 1.5 by 5 um extract as 8 junctions wh
         [same_length $s0 $x0] [same_length $s2 $x1] [same_length $m1 $y0] [same_length $m3 $y1] \
         [llength [dict get $drawn straps]] [llength [dict get $drawn bars]] [llength [dict get $drawn collectors]]
 } -result {0 8 sky130_fd_pr__diode_pw2nd_05v5 1 1 1 1 1 1 1 1 2 3 2}
+
+test comb-drawn {4 comb stripes of 1.5 by 10 um extract as 4 junctions on one anode and one cathode net, whose area and perimeter add up to the drawn figures, inside the returned box} -body {
+    set result [tank_measure {numtank::comb_junction 1.5 10 4 1 2} {ndiode metal1}]
+    set drawn [dict get $result drawn]
+    set devices [dict get $result devices]
+    set area 0.0
+    set perimeter 0.0
+    foreach device $devices {
+        set area [expr {$area + [device_parameter $device area] / 1e12}]
+        set perimeter [expr {$perimeter + [device_parameter $device perim] / 1e6}]
+    }
+    lassign [dict get $drawn box] x0 y0 x1 y1
+    lassign [dict get $result boxes metal1] m0 m1 m2 m3
+    lassign [dict get $drawn anode_bus] - a1 - -
+    lassign [dict get $drawn cathode_bus] - - - c3
+    list [dict get $result errors] [llength $devices] [lsort -unique [lmap device $devices {lindex $device 3}]] \
+        [llength [lsort -unique [lmap device $devices {lindex $device 1}]]] \
+        [llength [lsort -unique [lmap device $devices {lindex $device 2}]]] \
+        [same_length $area 60] [same_length $perimeter 92] \
+        [same_length [dict get $drawn area] 60] [same_length [dict get $drawn perimeter] 92] \
+        [same_length $m0 $x0] [same_length $m2 $x1] [same_length $m1 $y0] [same_length $m3 $y1] \
+        [same_length $a1 $y0] [same_length $c3 $y1] [same_length [dict get $drawn pitch] 2.21]
+} -result {0 4 sky130_fd_pr__diode_pw2nd_05v5 1 1 1 1 1 1 1 1 1 1 1 1 1}
 
 cleanupTests

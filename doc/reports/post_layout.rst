@@ -150,20 +150,11 @@ the "c" extraction. With every resistor of the spliced network set to 1 mohm, th
 gives the merged core's admittance across outp and outn at 1.1 GHz to 0.01 %
 (``splice-shorted-network``), so the splice itself adds and loses nothing.
 
-Striping the junction does not mend the core within today's tank. A striped junction was drawn
-and extracted outside the repository: 9 rows of 42 N+ stripes of 1.5 by 10 um (5670 um2) between
-contacted P+ taps under the same MIM, with metal 2 cathode straps and anode sheets. Magic's
-network gives it 0.51 ohm of anode path and 0.21 ohm of cathode path, but the tap metal beside
-every stripe and the anode sheets under the bottom plate add 3.06 pF from each cathode to vss,
-against 0.117 pF for the solid junction, and Kvco at ff in sub-band 4 falls to 13.5 MHz/V. In a
-small cell of the same stripes with only a 0.5 um cathode strip on each stripe and no anode
-sheet, the tap metal still adds 0.16 to 0.18 fF per um2 of junction in Magic's extraction, for
-gaps of 0.27 to 0.8 um. With junctions of 4000 to 6000 um2 behind MIMs of 100 to 140 um, each lumped into
-the "c" netlist with 0.2 ohm of cathode path, 0.5 to 0.6 ohm of anode path and 0.6 to 1.2 pF of
-such capacitance, the band runs at ff gave a tuning range of 27.6 to 29.5 % and the kvco runs
-18.5 to 21.4 MHz/V in sub-band 4. These runs were made from scratch scripts that are not kept.
-The range at ff needs fixed capacitance taken out elsewhere in the tank before a tapped junction
-fits.
+Core sizing report, section Varactor budget, gives what a junction that meets the anode budget
+costs. Drawn as a comb of 1.5 um stripes, 4000 um2 of it reads 0.608 ohm of anode path in
+Magic's network. Lumped into the "c" netlist with a 150 um MIM, a 1 um bias resistor and 108
+tail units, it holds every binding row of the band, kvco and start-up benches at tt, ss and ff.
+The varactor unit is not yet redrawn.
 
 Planted faults
 --------------
@@ -246,8 +237,8 @@ What is left
 
 The core stops once the varactors' anode paths are in its netlist (section Resistance
 extraction), and every row above holds only on the "c" extraction. Core sizing report, section
-Varactor budget, gives what a striped junction that meets the anode budget costs the range and
-the start at ss. The tuning range misses 30 %
+Varactor budget, gives the comb junction and the re-planned tank that hold the rows in a lumped
+core, and the anode path that the drawn comb still misses. The tuning range misses 30 %
 at two crossings (section Crossings). The band shift is over its
 3 % aim, although every row holds at tt, ss and ff, because the switch units' plate wiring is
 part of the cells.

@@ -309,55 +309,105 @@ Varactor budget
 
 Each varactor junction's anode is the p-well, which Magic's "rc" extraction gives 4.4 kohm/sq,
 so a junction that holds its anode path under the 0.5 ohm budget must be drawn as N+ stripes
-with a contacted P+ tap beside each (``numtank::striped_junction``). The stripes bring fixed
+with contacted P+ tap beside each. Two procedures draw them. ``numtank::striped_junction`` puts
+short stripes in a closed grid of tap, and ``numtank::comb_junction`` puts long stripes between
+tap strips, each contacted along its length to a metal 1 finger. The stripes bring fixed
 capacitance behind the coupling MIM in two ways. The kit's sidewall is 36.0 aF per um of
 perimeter at tt with a grading of 0.0009, so it does not tune, and the tap metal beside every
-stripe couples the cathode to vss. Arrays of 7000 to 9000 um2 were drawn with the procedure,
-written to GDS and extracted by Magic with "c" for the cathode's capacitance to vss, with a
-MIM over the array as in the unit, and with "rc" for the anode path that
-``checks/anode_path.tcl`` reads with the array's metal 1 frame tied to vss along its whole
-length. The path was also counted by hand from the tech file's sheet and contact values
-(spreading in the p-well, the tap li and contacts, and the bars). Each figure is given per um2
-of junction, so that it scales with the area A.
+stripe couples the cathode to vss. Arrays were drawn with the procedures, written to GDS and
+extracted by Magic with "c" for the cathode's capacitance to vss, with a MIM over the array as
+in the unit, and with "rc" for the anode path that ``checks/anode_path.tcl`` reads. Each figure
+is given per um2 of junction, so that it scales with the area A.
 
 ==================  ==========  ==========  ==========  ===============  ============  ===========
 stripes (um)        perimeter   tap metal   sidewall    anode path,      A for 0.5     fixed at
                     (um/um2)    and MIM     (aF/um2)    Magic and hand   ohm (um2)     that A, a
                                 (aF/um2)                (ohm um2)                      unit (pF)
 ==================  ==========  ==========  ==========  ===============  ============  ===========
-1.0 by 5            2.40        155.5       86.4        1473, 1588       3180          0.77
-1.5 by 5            1.73        129.5       62.3        2088, 2595       5190          1.00
-1.5 by 8            1.58        99.8        57.0        3327, 3958       7920          1.24
-2.0 by 12           1.17        73.5        42.0        5332, 6771       13540         1.56
+grid, 1.0 by 5      2.40        155.5       86.4        1473, 1588       3180          0.77
+grid, 1.5 by 5      1.73        129.5       62.3        2088, 2595       5190          1.00
+grid, 1.5 by 8      1.58        99.8        57.0        3327, 3958       7920          1.24
+grid, 2.0 by 12     1.17        73.5        42.0        5332, 6771       13540         1.56
+comb, 1.0 by 40     2.05        266.7       73.8        1476, \-         2950          1.00
+comb, 1.3 by 40     1.59        196.5       57.2        2028, \-         4056          1.03
+comb, 1.5 by 40     1.38        167.5       49.8        2444, \-         4890          1.06
 solid, 84 by 84     0.048       16.6        1.7         48.8 and 67.6    \-            0.129
                                                         ohm at 7056
 ==================  ==========  ==========  ==========  ===============  ============  ===========
 
-The 1.0 by 5 um row has 1.5 um metal 1 bars, the others 0.5 um (1.5 by 8 and 2.0 by 12) or the
-procedure's defaults (1.5 by 5). The area for the budget takes the larger of the two anode
-figures. A frame fed from one end instead of tied along its length adds about 0.6 ohm, and
-Magic's figure per um2 grows with the array (1297, 1531 and 2088 ohm um2 for 16, 64 and 1197
-stripes of 1.5 by 5 um), so each drawn unit must be read again. Every stripe is contacted by
-three cuts at its middle. In the 1.0 by 5 um array with 0.5 um bars, the li on the inner tap
-strips carries 45.9 of the 91.5 aF/um2 that the array's metal adds without the MIM. A junction that meets the budget thus puts 0.8 to
-1.6 pF of fixed capacitance behind each MIM, six to twelve times the solid junction's.
+The grid arrays were read with their metal 1 frame tied to vss along its whole length, and their
+path was also counted by hand from the tech file's sheet and contact values. The 1.0 by 5 um
+grid has 1.5 um metal 1 bars, the others 0.5 um (1.5 by 8 and 2.0 by 12) or the procedure's
+defaults (1.5 by 5). A frame fed from one end instead of tied along its length adds about
+0.6 ohm, and Magic's figure per um2 grows with the array (1297, 1531 and 2088 ohm um2 for 16,
+64 and 1197 stripes of 1.5 by 5 um), so each drawn unit must be read again. The comb arrays
+hold 100, 77 and 67 stripes (4000 to 4020 um2) with the procedure's 0.29 um fingers. Their
+tap metal was read with a 3 um anode bus and the MIM's bottom plate tied to the cathode bus,
+and their path with the anode bus drawn 60 um tall and fed at its centre, whose spreading the
+figure includes. The comb's path has no hand count. Magic's full DRC of one 6000 um2 grid under
+its MIM had not finished after 13 CPU minutes, while a 6000 um2 comb under its MIM is drawn,
+extracted and checked, with no error, in 1.1 s, so the comb is the form for the drawn unit.
 
-These junctions were lumped into the merged core (area, perimeter, coupling, and a series
-resistance for the anode and cathode paths) and run with the sidewall stand-in of section
-Simulation notes, with ``signoff sim`` of the band and kvco benches at tt and ff and the
-start-up bench at ss. The arrays, their extraction and the lumped copies of the core were made
-by scratch scripts that are not in the repository. The smallest junction that holds Kvco at ff is about 6000 um2 of 1.5 by 5 um
-stripes, which meets the budget (0.35 ohm by Magic, 0.43 ohm by hand, with 0.35 ohm on the
-cathode). Behind a 120 um MIM, with 0.68 pF of coupling and 0.7 ohm in series, it gives a tuning
-range of 29.88 % at tt and 28.39 % at ff and Kvco of 21.7 MHz/V in sub-band 4 at ff. At ss in
-sub-band 4 at ``vctrl_lo`` the envelope still falls by 2.1 % in 100 ns at 0.63 V after 300 ns,
-so the start does not settle. At 7000 um2 the range at ff is 27.60 %. Larger bank units bring
-the range back (31.6 % at ff with units of 26 to 29 um) but lower the band and take the start at
-ss below 0.6 V even with no series resistance, and at 11360 um2 of 1.0 by 5 um stripes the core
-does not start at ss at all. With today's coil, pairs and tail the striped junction's fixed
-capacitance and series loss therefore cost the range at tt and ff and the start at ss. Holding
-them needs loop gain at ss, from the coil's Q, the pairs or the tail, and less fixed capacitance
-elsewhere in the tank, which is a re-plan of the core and not of the varactor alone.
+These junctions were lumped into the merged core and run with ``signoff sim`` of the band, kvco
+and start-up benches. Each junction became its area, a capacitor for its sidewall from the
+stand-in of section Simulation notes at the run's corner, a capacitor for its tap metal and a
+series resistance for its anode and its cathode path. The MIM side, the length of the
+varactor's bias resistor and the count of tail units were changed in the same copy and in the
+schematic that it is matched against. The copies were made by scratch scripts that are not in
+the repository. Every row below uses the tap metal of 1.5 um comb stripes at 163 to 168 aF/um2
+and 0.35 to 0.5 ohm of anode path, except the last two. The 1.3 um row uses 197.3 aF/um2 and
+0.5 ohm. The 1.0 um row uses 242.5 aF/um2, under the table's 266.7, and 0.37 ohm, so it reads
+those stripes a little better than they are. The cathode path is 0.35 to 0.42 ohm. A settle
+time of 300 ns is a start whose envelope was still falling after 300 ns.
+
+========  =====  ==========  =====  =============  ============  =============  ================  ============
+A (um2)   MIM    bias        tail   range tt, ss,  least Kvco    ss, sub-band   ss, longest       most current
+          (um)   resistor    units  ff (%)         at ff         4, least       settle (ns)       at ff (mA)
+                 (um)                              (MHz/V)       amplitude (V)
+========  =====  ==========  =====  =============  ============  =============  ================  ============
+6000      120    4.3         110    29.49, -,      20.86         0.710          55.0              \-
+                                    27.88
+6000      150    4.3         110    29.81, -,      22.57         0.658          300               \-
+                                    28.16
+5000      120    4.3         110    30.48, -,      20.02         0.780          48.4              \-
+                                    28.80
+5000      180    4.3         110    30.87, -,      22.38         0.737          300               6.066
+                                    29.14
+5000      150    2.0         110    30.92, 33.11,  21.70         0.694          51.1              6.015
+                                    29.19
+5000      150    4.3         116    30.65, -,      21.58         0.787          300               6.255
+                                    29.05
+4500      150    2.0         110    31.48, -,      20.98         0.741          47.3              \-
+                                    29.72
+4000      150    4.3         110    31.80, -,      19.99         0.844          300               5.954
+                                    30.03
+4000      150    2.0         110    32.07, -,      20.16         0.793          43.9              \-
+                                    30.26
+4000      150    1.0         110    -, -, 30.37    20.25         0.749          46.5              6.017
+4000      150    1.0         108    32.27, 34.52,  20.16         0.733          46.5              5.933
+                                    30.37
+4000      150    1.0         110    -, -, 29.11    18.94         0.738          48.3              6.019
+(1.0)
+4004      150    1.0         108    -, -, 29.88    19.72         0.725          47.3              5.925
+(1.3)
+========  =====  ==========  =====  =============  ============  =============  ================  ============
+
+A dash is a run that was not made. Every run in the table gave figures, none stopped, and the
+least overlap and step are 32.23 and 42.24 MHz. With 108 tail units the 4000 um2 row also holds
+at tt (1.367 V in 24.1 ns, Kvco 23.25 MHz/V at least) and at ss (Kvco 26.47 MHz/V at least),
+with the FFT and LC estimates within 0.03 % and 1.73 %. Every binding row of the band, kvco and
+start-up benches thus holds at tt, ss and ff in that lumped core, while the mismatch rows were
+not run. A smaller junction frees range at ff and a larger MIM restores Kvco. The shorter bias
+resistor lets the cathode node follow vctrl fast enough behind the larger MIM that the start at
+ss settles, and the tail is held at 108 units by the current at ff.
+
+That design needs 4000 um2 of 1.5 um comb stripes with an anode path of 0.5 ohm, while Magic
+reads 0.608 ohm on the drawn array with its bus fed at the centre. Narrower stripes bring the
+path down but cost the range and Kvco at ff, which 1.3 um stripes already miss (29.88 % and
+19.72 MHz/V), and 1.0 um stripes more so. The tank therefore holds the range, Kvco, start-up and
+current rows together with the anode budget only within a few per cent on each, and the drawn
+unit must tie its anode bus to vss along its length and keep its tap metal at the comb's
+167.5 aF/um2 for the rows to hold.
 
 Simulation notes
 ----------------
@@ -449,8 +499,8 @@ holds the same rows on the schematic. The narrow-pair fault is caught by the set
 amplitude rows and the open-band-gate fault by the step row, while the overlap row does not
 see the open gate. At two crossings of the specification's ranges, ss_low and ff_hot, the
 extracted core's tuning range is under 30 %. The varactor's anode path is the open design
-item ``rc:vco:vco_core``, and section Varactor budget gives why striped junctions alone do not
-close it. The Verilog-A model, and with it the
+item ``rc:vco:vco_core``, and section Varactor budget gives the tank that holds the rows with a
+lumped comb junction and the anode path that the drawn comb still misses. The Verilog-A model, and with it the
 ``model_agreement`` row, is not built. The bank unit's Con/Coff and Q are compared with the
 hand formula in ``signoff run signoff/bank.toml`` (doc/datasheet_bank.rst). The study's figures
 in the sections above, except the crossings, predate the move of the bank into its cells, and

@@ -1,0 +1,99 @@
+# Comb junction diode
+
+namespace eval numtank {
+    # Comb junction rule values in um, and the tap's least area in um2. Every
+    # stripe and every tap strip is contacted along its whole length, through
+    # li and mcon to a met1 finger: finger on the stripes, tap_finger on the
+    # tap strips. A bus is met1 wide enough to take the wide-metal spacing, so
+    # bus_gap keeps 0.28 um or more.
+    variable comb_rule {
+        tap_gap 0.27 tap_width 0.17 cut 0.17 cut_inset 0.08 tap_end 0.12
+        diode_over_cut 0.04 li_over_cut 0.08 m1_side_cut 0.03 m1_over_cut 0.06 li_width 0.17
+        finger 0.29 tap_finger 0.29 anode_bus 3.0 cathode_bus 3.0 bus_gap 0.3 m1_space 0.14
+        tap_area 0.07011
+    }
+}
+
+# Draws one sky130_fd_pr__diode_pw2nd_05v5 as stripes N+ stripes, each width
+# um wide and length um tall, between stripes + 1 strips of contacted P+ tap.
+# The tap fingers come down to the anode bus under the array and the stripe
+# fingers go up to the cathode bus over it, both met1 across the whole box,
+# whose lower-left corner is at (x, y). The caller ties each bus along its
+# length: the anode bus to vss and the cathode bus to the MIM's bottom plate.
+proc numtank::comb_junction {width length stripes x y} {
+    variable comb_rule
+    grid_check {comb junction} [list width $width length $length x $x y $y]
+    if {![string is integer -strict $stripes] || $stripes < 1} {
+        fail "comb junction stripes '$stripes' is not a whole number of at least 1"
+    }
+    dict with comb_rule {}
+
+    # Refuse sizes that the rules cannot hold
+    set least_finger [expr {$cut + 2 * $m1_side_cut}]
+    foreach {name value} [list finger $finger tap_finger $tap_finger] {
+        if {$value < $least_finger - 1e-9} {
+            fail "comb junction $name $value um does not cover its mcon ([snap $least_finger] um)"
+        }
+    }
+    set least_width [expr {max($cut + 2 * $diode_over_cut, \
+        $finger + $tap_finger + 2 * $m1_space - 2 * $tap_gap - $tap_width)}]
+    if {$width < $least_width - 1e-9} {
+        fail "comb junction width $width um is under its contact and fingers ([snap $least_width] um)"
+    }
+    set least_length [expr {max($cut + 2 * max($cut_inset, $tap_end), ceil($tap_area / $tap_width / 0.005 - 1e-6) * 0.005)}]
+    if {$length < $least_length - 1e-9} {
+        fail "comb junction length $length um is under its contact and the tap's least area ([snap $least_length] um)"
+    }
+    set pitch [expr {$width + 2 * $tap_gap + $tap_width}]
+
+    # Place the grid and the buses
+    set margin [expr {max(0.0, ($tap_finger - $tap_width) / 2.0)}]
+    set gx0 [expr {$x + $margin}]
+    set gx1 [expr {$gx0 + $tap_width + $stripes * $pitch}]
+    set x1 [expr {$gx1 + $margin}]
+    set gy0 [expr {$y + $anode_bus + $bus_gap}]
+    set gy1 [expr {$gy0 + $length}]
+    set cy0 [expr {$gy1 + $bus_gap}]
+    set y1 [expr {$cy0 + $cathode_bus}]
+
+    # Tap strips, each with its finger down to the anode bus
+    for {set index 0} {$index <= $stripes} {incr index} {
+        set tx [expr {$gx0 + $index * $pitch}]
+        set cx [expr {$tx + $tap_width / 2.0}]
+        set c0 [expr {$gy0 + $tap_end}]
+        set c1 [expr {$gy1 - $tap_end}]
+        rect psd $tx $gy0 [expr {$tx + $tap_width}] $gy1
+        rect psc [expr {$cx - $cut / 2.0}] $c0 [expr {$cx + $cut / 2.0}] $c1
+        rect locali [expr {$cx - $li_width / 2.0}] [expr {$c0 - $li_over_cut}] \
+            [expr {$cx + $li_width / 2.0}] [expr {$c1 + $li_over_cut}]
+        rect mcon [expr {$cx - $cut / 2.0}] $c0 [expr {$cx + $cut / 2.0}] $c1
+        rect metal1 [expr {$cx - $tap_finger / 2.0}] $y [expr {$cx + $tap_finger / 2.0}] [expr {$c1 + $m1_over_cut}]
+    }
+
+    # Stripes, each with its finger up to the cathode bus
+    for {set index 0} {$index < $stripes} {incr index} {
+        set sx [expr {$gx0 + $tap_width + $tap_gap + $index * $pitch}]
+        set cx [expr {$sx + $width / 2.0}]
+        set c0 [expr {$gy0 + $cut_inset}]
+        set c1 [expr {$gy1 - $cut_inset}]
+        rect ndiode $sx $gy0 [expr {$sx + $width}] $gy1
+        rect ndic [expr {$cx - $cut / 2.0}] $c0 [expr {$cx + $cut / 2.0}] $c1
+        rect locali [expr {$cx - $li_width / 2.0}] [expr {$c0 - $li_over_cut}] \
+            [expr {$cx + $li_width / 2.0}] [expr {$c1 + $li_over_cut}]
+        rect mcon [expr {$cx - $cut / 2.0}] $c0 [expr {$cx + $cut / 2.0}] $c1
+        rect metal1 [expr {$cx - $finger / 2.0}] [expr {$c0 - $m1_over_cut}] [expr {$cx + $finger / 2.0}] $y1
+    }
+
+    # Buses across the whole box
+    set anode [list $x $y $x1 [expr {$y + $anode_bus}]]
+    set cathode [list $x $cy0 $x1 $y1]
+    rect metal1 {*}$anode
+    rect metal1 {*}$cathode
+
+    return [dict create width $width length $length stripes $stripes count $stripes \
+        area [snap [expr {$stripes * $width * $length}]] \
+        perimeter [snap [expr {$stripes * 2 * ($width + $length)}]] pitch [snap $pitch] \
+        box [lmap value [list $x $y $x1 $y1] {snap $value}] \
+        grid [lmap value [list $gx0 $gy0 $gx1 $gy1] {snap $value}] \
+        anode_bus [lmap value $anode {snap $value}] cathode_bus [lmap value $cathode {snap $value}]]
+}
