@@ -15,16 +15,21 @@ namespace eval numtank {
 }
 
 # Draws one sky130_fd_pr__diode_pw2nd_05v5 as stripes N+ stripes, each width
-# um wide and length um tall, between stripes + 1 strips of contacted P+ tap.
-# The tap fingers come down to the anode bus under the array and the stripe
-# fingers go up to the cathode bus over it, both met1 across the whole box,
-# whose lower-left corner is at (x, y). The caller ties each bus along its
-# length: the anode bus to vss and the cathode bus to the MIM's bottom plate.
-proc numtank::comb_junction {width length stripes x y} {
+# um wide and length um long, between stripes + 1 strips of contacted P+ tap.
+# The tap fingers run to the anode bus on one side of the array and the
+# stripe fingers to the cathode bus on the other, both met1 across the whole
+# box, whose lower-left corner is at (x, y). Toward names the way from the
+# anode bus to the cathode bus: up (stripes upright), right or left (stripes
+# lying). The caller ties each bus along its length: the anode bus to vss and
+# the cathode bus to the MIM's bottom plate.
+proc numtank::comb_junction {width length stripes x y {toward up}} {
     variable comb_rule
     grid_check {comb junction} [list width $width length $length x $x y $y]
     if {![string is integer -strict $stripes] || $stripes < 1} {
         fail "comb junction stripes '$stripes' is not a whole number of at least 1"
+    }
+    if {$toward ni {up right left}} {
+        fail "comb junction toward '$toward' is not up, right or left"
     }
     dict with comb_rule {}
 
@@ -46,54 +51,76 @@ proc numtank::comb_junction {width length stripes x y} {
     }
     set pitch [expr {$width + 2 * $tap_gap + $tap_width}]
 
-    # Place the grid and the buses
+    # Place the grid and the buses in the array's own frame, across the
+    # stripes and along them from the anode bus
     set margin [expr {max(0.0, ($tap_finger - $tap_width) / 2.0)}]
-    set gx0 [expr {$x + $margin}]
+    set gx0 $margin
     set gx1 [expr {$gx0 + $tap_width + $stripes * $pitch}]
     set x1 [expr {$gx1 + $margin}]
-    set gy0 [expr {$y + $anode_bus + $bus_gap}]
+    set gy0 [expr {$anode_bus + $bus_gap}]
     set gy1 [expr {$gy0 + $length}]
     set cy0 [expr {$gy1 + $bus_gap}]
     set y1 [expr {$cy0 + $cathode_bus}]
 
-    # Tap strips, each with its finger down to the anode bus
+    # Tap strips, each with its finger to the anode bus
+    set shapes {}
     for {set index 0} {$index <= $stripes} {incr index} {
         set tx [expr {$gx0 + $index * $pitch}]
         set cx [expr {$tx + $tap_width / 2.0}]
         set c0 [expr {$gy0 + $tap_end}]
         set c1 [expr {$gy1 - $tap_end}]
-        rect psd $tx $gy0 [expr {$tx + $tap_width}] $gy1
-        rect psc [expr {$cx - $cut / 2.0}] $c0 [expr {$cx + $cut / 2.0}] $c1
-        rect locali [expr {$cx - $li_width / 2.0}] [expr {$c0 - $li_over_cut}] \
-            [expr {$cx + $li_width / 2.0}] [expr {$c1 + $li_over_cut}]
-        rect mcon [expr {$cx - $cut / 2.0}] $c0 [expr {$cx + $cut / 2.0}] $c1
-        rect metal1 [expr {$cx - $tap_finger / 2.0}] $y [expr {$cx + $tap_finger / 2.0}] [expr {$c1 + $m1_over_cut}]
+        lappend shapes [list psd $tx $gy0 [expr {$tx + $tap_width}] $gy1]
+        lappend shapes [list psc [expr {$cx - $cut / 2.0}] $c0 [expr {$cx + $cut / 2.0}] $c1]
+        lappend shapes [list locali [expr {$cx - $li_width / 2.0}] [expr {$c0 - $li_over_cut}] \
+            [expr {$cx + $li_width / 2.0}] [expr {$c1 + $li_over_cut}]]
+        lappend shapes [list mcon [expr {$cx - $cut / 2.0}] $c0 [expr {$cx + $cut / 2.0}] $c1]
+        lappend shapes [list metal1 [expr {$cx - $tap_finger / 2.0}] 0 \
+            [expr {$cx + $tap_finger / 2.0}] [expr {$c1 + $m1_over_cut}]]
     }
 
-    # Stripes, each with its finger up to the cathode bus
+    # Stripes, each with its finger to the cathode bus
     for {set index 0} {$index < $stripes} {incr index} {
         set sx [expr {$gx0 + $tap_width + $tap_gap + $index * $pitch}]
         set cx [expr {$sx + $width / 2.0}]
         set c0 [expr {$gy0 + $cut_inset}]
         set c1 [expr {$gy1 - $cut_inset}]
-        rect ndiode $sx $gy0 [expr {$sx + $width}] $gy1
-        rect ndic [expr {$cx - $cut / 2.0}] $c0 [expr {$cx + $cut / 2.0}] $c1
-        rect locali [expr {$cx - $li_width / 2.0}] [expr {$c0 - $li_over_cut}] \
-            [expr {$cx + $li_width / 2.0}] [expr {$c1 + $li_over_cut}]
-        rect mcon [expr {$cx - $cut / 2.0}] $c0 [expr {$cx + $cut / 2.0}] $c1
-        rect metal1 [expr {$cx - $finger / 2.0}] [expr {$c0 - $m1_over_cut}] [expr {$cx + $finger / 2.0}] $y1
+        lappend shapes [list ndiode $sx $gy0 [expr {$sx + $width}] $gy1]
+        lappend shapes [list ndic [expr {$cx - $cut / 2.0}] $c0 [expr {$cx + $cut / 2.0}] $c1]
+        lappend shapes [list locali [expr {$cx - $li_width / 2.0}] [expr {$c0 - $li_over_cut}] \
+            [expr {$cx + $li_width / 2.0}] [expr {$c1 + $li_over_cut}]]
+        lappend shapes [list mcon [expr {$cx - $cut / 2.0}] $c0 [expr {$cx + $cut / 2.0}] $c1]
+        lappend shapes [list metal1 [expr {$cx - $finger / 2.0}] [expr {$c0 - $m1_over_cut}] \
+            [expr {$cx + $finger / 2.0}] $y1]
     }
 
     # Buses across the whole box
-    set anode [list $x $y $x1 [expr {$y + $anode_bus}]]
-    set cathode [list $x $cy0 $x1 $y1]
-    rect metal1 {*}$anode
-    rect metal1 {*}$cathode
+    set anode [list 0 0 $x1 $anode_bus]
+    set cathode [list 0 $cy0 $x1 $y1]
+    lappend shapes [list metal1 {*}$anode] [list metal1 {*}$cathode]
 
-    return [dict create width $width length $length stripes $stripes count $stripes \
+    # Paint in the caller's frame
+    foreach shape $shapes {
+        lassign $shape layer u0 v0 u1 v1
+        rect $layer {*}[comb_place $toward $x $y $y1 $u0 $v0 $u1 $v1]
+    }
+
+    set frame [list $toward $x $y $y1]
+    return [dict create width $width length $length stripes $stripes count $stripes toward $toward \
         area [snap [expr {$stripes * $width * $length}]] \
         perimeter [snap [expr {$stripes * 2 * ($width + $length)}]] pitch [snap $pitch] \
-        box [lmap value [list $x $y $x1 $y1] {snap $value}] \
-        grid [lmap value [list $gx0 $gy0 $gx1 $gy1] {snap $value}] \
-        anode_bus [lmap value $anode {snap $value}] cathode_bus [lmap value $cathode {snap $value}]]
+        box [lmap value [comb_place {*}$frame 0 0 $x1 $y1] {snap $value}] \
+        grid [lmap value [comb_place {*}$frame $gx0 $gy0 $gx1 $gy1] {snap $value}] \
+        anode_bus [lmap value [comb_place {*}$frame {*}$anode] {snap $value}] \
+        cathode_bus [lmap value [comb_place {*}$frame {*}$cathode] {snap $value}]]
+}
+
+# Maps a box from a comb's own frame, across the stripes (u) and along them
+# from the anode bus (v, up to span), to the caller's frame at (x, y)
+proc numtank::comb_place {toward x y span u0 v0 u1 v1} {
+    switch -- $toward {
+        up { set box [list [expr {$x + $u0}] [expr {$y + $v0}] [expr {$x + $u1}] [expr {$y + $v1}]] }
+        right { set box [list [expr {$x + $v0}] [expr {$y + $u0}] [expr {$x + $v1}] [expr {$y + $u1}]] }
+        left { set box [list [expr {$x + $span - $v1}] [expr {$y + $u0}] [expr {$x + $span - $v0}] [expr {$y + $u1}]] }
+    }
+    return $box
 }

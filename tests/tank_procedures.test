@@ -247,6 +247,10 @@ test comb-not-number {a comb stripe width that is not a number is refused} -body
     refusal {numtank::comb_junction wide 40 4 0 0} {width 'wide' is not a number}
 } -result {refused 1 1 1 0}
 
+test comb-toward-unknown {a comb junction toward down is refused} -body {
+    refusal {numtank::comb_junction 1.5 40 4 0 0 down} {toward 'down' is not up, right or left}
+} -result {refused 1 1 1 0}
+
 puts "measuring drawn tank devices"
 
 test mim-drawn {a 25.4 um MIM reads back at its side, with its plates, and extracts as the kit's cap} -body {
@@ -351,5 +355,29 @@ test comb-drawn {4 comb stripes of 1.5 by 10 um extract as 4 junctions on one an
         [same_length $m0 $x0] [same_length $m2 $x1] [same_length $m1 $y0] [same_length $m3 $y1] \
         [same_length $a1 $y0] [same_length $c3 $y1] [same_length [dict get $drawn pitch] 2.21]
 } -result {0 4 sky130_fd_pr__diode_pw2nd_05v5 1 1 1 1 1 1 1 1 1 1 1 1 1}
+
+test comb-drawn-lying {4 comb stripes of 1.5 by 10 um lying toward right and toward left keep their junctions and area, with the anode bus on the side they name and the box turned} -body {
+    set up [tank_measure {numtank::comb_junction 1.5 10 4 1 2} {metal1}]
+    lassign [dict get $up drawn box] u0 u1 u2 u3
+    set figures {}
+    foreach toward {right left} {
+        set result [tank_measure [list numtank::comb_junction 1.5 10 4 1 2 $toward] {metal1}]
+        set drawn [dict get $result drawn]
+        set devices [dict get $result devices]
+        lassign [dict get $drawn box] x0 y0 x1 y1
+        lassign [dict get $result boxes metal1] m0 m1 m2 m3
+        lassign [dict get $drawn anode_bus] a0 - a2 -
+        lassign [dict get $drawn cathode_bus] c0 - c2 -
+        set anode_side [expr {$toward eq "right" ? [same_length $a0 $x0] : [same_length $a2 $x1]}]
+        set cathode_side [expr {$toward eq "right" ? [same_length $c2 $x1] : [same_length $c0 $x0]}]
+        lappend figures [dict get $result errors] [llength $devices] \
+            [llength [lsort -unique [lmap device $devices {lindex $device 1}]]] \
+            [llength [lsort -unique [lmap device $devices {lindex $device 2}]]] \
+            [same_length [expr {$x1 - $x0}] [expr {$u3 - $u1}]] [same_length [expr {$y1 - $y0}] [expr {$u2 - $u0}]] \
+            [same_length $m0 $x0] [same_length $m2 $x1] [same_length $m1 $y0] [same_length $m3 $y1] \
+            $anode_side $cathode_side
+    }
+    set figures
+} -result {0 4 1 1 1 1 1 1 1 1 1 1 0 4 1 1 1 1 1 1 1 1 1 1}
 
 cleanupTests

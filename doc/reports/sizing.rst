@@ -425,7 +425,12 @@ the runs ride through. With a striped junction's perimeter in the merged core (7
 10820 um a side, stripes of 1.5 by 10 um) the band runs stopped at every ``vctrl_lo`` point at
 tt and ff with the options of ``signoff/vco.toml``. At tt they stopped there with ``trtol`` of 7,
 with gear, with ``itl4=100`` and with the default ``chgtol`` as well, and with ``trtol`` of 7 two
-of the five at ss stopped too. ``benches/sidewall_cap.tcl``
+of the five at ss stopped too. The lumped 4000 um2 comb of section Varactor budget, with its
+5533 um of perimeter a side left on the junctions, stops in the same way. Nine of the ten band
+transients stopped at each of tt, ss and ff, and the start-up runs at tt and ff, while the
+start-up at ss and the kvco runs at tt and ff ran through. Those kvco runs agree with the
+stand-in's within 0.04 % (23.244 and 20.153 MHz/V at least, against 23.25 and 20.16).
+``benches/sidewall_cap.tcl``
 writes a stand-in for such a netlist, in which each junction's perimeter is moved out of the
 kit instance into a capacitor of the kit's sidewall at the corner, 36.0 aF per um at tt. The
 kit's sidewall grading of 0.0009 makes that capacitance constant to 0.1 % over the control

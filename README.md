@@ -41,7 +41,7 @@ All sizes are in um on the 5 nm grid. Each procedure checks its inputs before it
 | `mim_cap side x y ?height?` | one cap_mim_m3_1, a square or side by height um, the top plate at (x, y), its met3 bottom plate and the via3 field to a met4 plate |
 | `junction side x y` | one diode_pw2nd_05v5 square contacted up to metal 2, inside a P+ ring |
 | `striped_junction width length stripes rows x y` | one diode_pw2nd_05v5 as rows of N+ stripes in a closed grid of contacted P+ tap, the anode on metal 1 bars between the rows and collectors at both sides, each stripe's cathode tied to a metal 2 strap along its row that reaches past both collectors |
-| `comb_junction width length stripes x y` | one diode_pw2nd_05v5 as a row of long N+ stripes between P+ tap strips, each contacted along its whole length to a metal 1 finger, the tap fingers joined by an anode bus under the row and the stripe fingers by a cathode bus over it |
+| `comb_junction width length stripes x y ?toward?` | one diode_pw2nd_05v5 as a row of long N+ stripes between P+ tap strips, each contacted along its whole length to a metal 1 finger, the tap fingers joined by an anode bus on one side of the row and the stripe fingers by a cathode bus on the other; `toward` (up, right or left) is the way from the anode bus to the cathode bus |
 | `poly_resistor kind length x y` | an xhigh_po_0p35 or high_po_1p41 resistor of the kit's length l, running up from (x, y), with its contact heads and metal 1 pads |
 | `inverter pwidth nwidth length ?-x -y -mirror?` | a thick-oxide inverter, the pfet in an N-well with its N+ tie ring and the nfet in its P+ ring |
 | `via_tower from to x0 y0 x1 y1` | a stack of vias from one metal up to another over a box, with pads that meet the area rules |
