@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS := pair_n pair_p core_pair_n core_pair_p tail_mirror \
-	switch_unit_1 switch_unit_2 switch_unit_3 switch_unit_4 bank varactor_unit varactor_bank vco_core
+	switch_unit_1 switch_unit_2 switch_unit_3 switch_unit_4 bank varactor_unit varactor_bank varactor_comb vco_core
 CONFIGS := pair bank vco spiral
 PACKAGE := $(wildcard numtank/*.tcl)
 
@@ -13,6 +13,7 @@ SPIRALS := $(shell sed -n 's/^ *\(spiral_[a-z0-9_]*\) *{.*/\1/p' cells/spiral_sw
 SPIRAL_GDS := $(SPIRALS:%=build/gds/%.gds)
 MERGED := build/extracted/vco_core_merged.spice
 RC_VARACTOR := build/extracted/rc/varactor_bank.spice
+RC_COMB := build/extracted/rc/varactor_comb.spice
 ANODE := build/extracted/vco_core_anode.spice
 TANK_CELLS := bank varactor_bank core_pair_n core_pair_p
 CELL_NETLISTS := $(TANK_CELLS:%=build/extracted/magic/%.spice)
@@ -22,7 +23,7 @@ MODELS := build/models/coil.spice
 .PHONY: all gds models test unit signoff schematic crossings datasheet clean
 .DELETE_ON_ERROR:
 
-all: $(GDS) $(SPIRAL_GDS) $(MODELS) $(MERGED) $(ANODE) $(CELL_NETLISTS)
+all: $(GDS) $(SPIRAL_GDS) $(MODELS) $(MERGED) $(ANODE) $(RC_COMB) $(CELL_NETLISTS)
 
 # The cells alone and the coil model, for faults that must not run the match
 gds: $(GDS) $(SPIRAL_GDS)
@@ -112,6 +113,11 @@ $(RC_VARACTOR): build/gds/varactor_bank.gds $(wildcard cells/*.spice) signoff/ba
 	@mkdir -p build/extracted/rc build/log
 	@signoff extract signoff/bank.toml varactor_bank -D varactor_parasitics=rc --to build/extracted/rc \
 	    > build/log/extract_varactor_rc.txt 2>&1 || { tail -20 build/log/extract_varactor_rc.txt; exit 1; }
+# The comb unit as Magic extracts it with resistance, for its anode path
+$(RC_COMB): build/gds/varactor_comb.gds $(wildcard cells/*.spice) signoff/bank.toml
+	@mkdir -p build/extracted/rc build/log
+	@signoff extract signoff/bank.toml varactor_comb --to build/extracted/rc \
+	    > build/log/extract_comb_rc.txt 2>&1 || { tail -20 build/log/extract_comb_rc.txt; exit 1; }
 $(ANODE): $(MERGED) $(RC_VARACTOR) benches/splice_cell.tcl benches/merge_fingers.tcl
 	tclsh benches/splice_cell.tcl build/extracted/magic/vco_core.spice cells/vco_core.spice XV $(RC_VARACTOR) \
 	    build/extracted/vco_core_spliced.spice

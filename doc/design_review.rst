@@ -106,7 +106,7 @@ has a layout.
      - high
      - Striped junctions under 0.5 ohm
      - ``tests/anode_path.test``
-     - open: a lumped comb junction of 4000 um2 behind a 150 um MIM, with a 1 um bias resistor and 108 tail units, holds every band, kvco and start-up row; the drawn comb reads 0.608 ohm
+     - open: the drawn comb unit ``varactor_comb`` reads 0.4651 ohm; lumped into the core with 108 tail units it holds every band, kvco and start-up row but range at ff (29.78 %); not yet in the bank
    * - R2-1
      - The coil model has no current-crowding term and R is compared only at DC. For the met4-shunted 28 um coil with 2 um gaps at ss the model gives 4 ohm and Q 7.4 at 948 MHz, but crowding (1 + 0.1 (f/fcrit)^2 with fcrit near 355 MHz, a factor of 1.7) gives 5.3 ohm and Q 5.6, so a simulated 0.7 V is about 0.53 V on silicon.
      - high

@@ -205,4 +205,28 @@ test anode-varactor-budget {each varactor's anode path in Magic's resistance ext
     set status
 } -result 0
 
+test anode-comb-budget {the comb unit's anode path in Magic's resistance extraction is under 0.5 ohm} -body {
+    lassign [anode_run [file join $::project build extracted rc varactor_comb.spice] 0.5] status output
+    puts [lindex [split $output \n] end]
+    list $status [llength [anode_values $output anode_ohm]]
+} -result {0 1}
+
+test anode-comb-hand {the comb unit's anode path in Magic's network lies within 25 % of a hand count from its drawn sizes} -body {
+    # Sizes of cells/varactor_comb.tcl and numtank::comb_rule: 62 stripes
+    # of 1.5 by 48 um, 0.27 um from each P+ strip, 63 tap fingers of 0.29 um
+    # met1 about 48.3 um long, and a 10 um strap of met1, met2 and met3 along
+    # 137.3 um with vss labelled at its middle
+    set sheet_well 4400.0
+    set well [expr {$sheet_well * (1.5 / 6.0 + 0.27) / (2 * 48.0) / 62}]
+    set fingers [expr {0.125 * 48.3 / 0.29 / 3.0 / 63}]
+    set stack [expr {1.0 / (1 / 0.125 + 1 / 0.125 + 1 / 0.047)}]
+    set strap [expr {$stack * (137.3 / 2.0) / 10.0 / 3.0 / 2.0 + $stack / acos(-1) * log(10.0 / 0.1)}]
+    set hand [expr {$well + $fingers + $strap}]
+    lassign [anode_run [file join $::project build extracted rc varactor_comb.spice] 0.5] status output
+    set magic [lindex [anode_values $output worst_anode_ohm] 0]
+    puts [format "comb unit anode path: Magic %.4f ohm, hand %.4f ohm (p-well %.4f, fingers %.4f, strap %.4f)" \
+        $magic $hand $well $fingers $strap]
+    expr {$magic > 0.75 * $hand && $magic < 1.25 * $hand}
+} -result 1
+
 cleanupTests

@@ -151,10 +151,10 @@ gives the merged core's admittance across outp and outn at 1.1 GHz to 0.01 %
 (``splice-shorted-network``), so the splice itself adds and loses nothing.
 
 Core sizing report, section Varactor budget, gives what a junction that meets the anode budget
-costs. Drawn as a comb of 1.5 um stripes, 4000 um2 of it reads 0.608 ohm of anode path in
-Magic's network. Lumped into the "c" netlist with a 150 um MIM, a 1 um bias resistor and 108
-tail units, it holds every binding row of the band, kvco and start-up benches at tt, ss and ff.
-The varactor unit is not yet redrawn.
+costs. The comb unit ``varactor_comb`` (4464 um2 beside a 150 um MIM, with a 1 um bias
+resistor) reads 0.4651 ohm of anode path in Magic's network. Lumped into the "c" netlist with
+108 tail units, it holds every binding row of the band, kvco and start-up benches at tt, ss and
+ff but the tuning range at ff (29.78 %). The varactor bank still places the solid unit.
 
 Planted faults
 --------------
@@ -237,8 +237,8 @@ What is left
 
 The core stops once the varactors' anode paths are in its netlist (section Resistance
 extraction), and every row above holds only on the "c" extraction. Core sizing report, section
-Varactor budget, gives the comb junction and the re-planned tank that hold the rows in a lumped
-core, and the anode path that the drawn comb still misses. The tuning range misses 30 %
+Varactor budget, gives the drawn comb unit that meets the anode budget and the re-planned tank
+in which it misses only the tuning range at ff. The tuning range misses 30 %
 at two crossings (section Crossings). The band shift is over its
 3 % aim, although every row holds at tt, ss and ff, because the switch units' plate wiring is
 part of the cells.

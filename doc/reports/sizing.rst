@@ -357,8 +357,10 @@ schematic that it is matched against. The copies were made by scratch scripts th
 the repository. Every row below uses the tap metal of 1.5 um comb stripes at 163 to 168 aF/um2
 and 0.35 to 0.5 ohm of anode path, except the last two. The 1.3 um row uses 197.3 aF/um2 and
 0.5 ohm. The 1.0 um row uses 242.5 aF/um2, under the table's 266.7, and 0.37 ohm, so it reads
-those stripes a little better than they are. The cathode path is 0.35 to 0.42 ohm. A settle
-time of 300 ns is a start whose envelope was still falling after 300 ns.
+those stripes a little better than they are. The cathode path of these rows is 0.35 to 0.42 ohm.
+The last three rows use the figures of the drawn unit below, with 0.8 um tap fingers where
+marked, and its cathode capacitance less the 0.117 pF of the solid unit that the merged core
+already holds. A settle time of 300 ns is a start whose envelope was still falling after 300 ns.
 
 ========  =====  ==========  =====  =============  ============  =============  ================  ============
 A (um2)   MIM    bias        tail   range tt, ss,  least Kvco    ss, sub-band   ss, longest       most current
@@ -390,10 +392,18 @@ A (um2)   MIM    bias        tail   range tt, ss,  least Kvco    ss, sub-band   
 (1.0)
 4004      150    1.0         108    -, -, 29.88    19.72         0.725          47.3              5.925
 (1.3)
+3906      150    1.0         108    31.88, 34.16,  19.57         0.755          45.8              5.921
+(unit,                              29.97
+0.8)
+4464      150    1.0         108    31.31, 33.46,  20.68         0.703          50.0              5.933
+(unit,                              29.48
+0.8)
+4464      150    1.0         108    31.60, 33.74,  20.96         0.701          49.7              5.943
+(unit)                              29.78
 ========  =====  ==========  =====  =============  ============  =============  ================  ============
 
 A dash is a run that was not made. Every run in the table gave figures, none stopped, and the
-least overlap and step are 32.23 and 42.24 MHz. With 108 tail units the 4000 um2 row also holds
+least overlap and step are 31.74 and 42.24 MHz. With 108 tail units the 4000 um2 row also holds
 at tt (1.367 V in 24.1 ns, Kvco 23.25 MHz/V at least) and at ss (Kvco 26.47 MHz/V at least),
 with the FFT and LC estimates within 0.03 % and 1.73 %. Every binding row of the band, kvco and
 start-up benches thus holds at tt, ss and ff in that lumped core, while the mismatch rows were
@@ -402,12 +412,42 @@ resistor lets the cathode node follow vctrl fast enough behind the larger MIM th
 ss settles, and the tail is held at 108 units by the current at ff.
 
 That design needs 4000 um2 of 1.5 um comb stripes with an anode path of 0.5 ohm, while Magic
-reads 0.608 ohm on the drawn array with its bus fed at the centre. Narrower stripes bring the
+reads 0.608 ohm on the bare array with its bus fed at the centre. Narrower stripes bring the
 path down but cost the range and Kvco at ff, which 1.3 um stripes already miss (29.88 % and
-19.72 MHz/V), and 1.0 um stripes more so. The tank therefore holds the range, Kvco, start-up and
-current rows together with the anode budget only within a few per cent on each, and the drawn
-unit must tie its anode bus to vss along its length and keep its tap metal at the comb's
-167.5 aF/um2 for the rows to hold.
+19.72 MHz/V), and 1.0 um stripes more so.
+
+The drawn unit ``varactor_comb`` puts the comb beside the axis, stripes lying, with its anode bus
+under a 10 um strap of met1, met2 and met3 on the axis, where vss is labelled, and its cathode
+bus under the MIM's bottom plate, which reaches back over it with via1 and via2 in 1 um runs.
+The 150 um MIM lies beyond the cathode bus and not over the comb, and the 1 um bias resistor sits
+under the comb's cathode end. ``signoff run signoff/bank.toml`` passes its DRC, LVS and PEX, and
+``tests/anode_path.test`` reads its anode path in the "rc" extraction that signoff writes:
+
+=====================================  ============  ==========  ==========  ============
+unit                                   junction      anode path  cathode     cathode to
+                                       (um2)         (ohm)       path (ohm)  vss (pF)
+=====================================  ============  ==========  ==========  ============
+``varactor_comb``, 0.29 um fingers     4464          0.4651      0.2240      0.906
+0.8 um tap fingers                     4464          0.4054      0.2237      1.000
+0.8 um tap fingers, 42 um stripes      3906          0.4250      0.2243      0.918
+=====================================  ============  ==========  ==========  ============
+
+The last column is Magic's "c" extraction of the unit, plate and resistor included. The two
+variants were drawn from the same script with the sizes changed and are not kept. Counted by
+hand from the drawn sizes, the unit's path is 0.5646 ohm: 0.3844 in the p-well, whose current
+spreads under each stripe to the P+ strips on both sides (4.4 kohm/sq, (w/6 + 0.27 um) / 2L a
+stripe), 0.1102 in the tap fingers, loaded along their length, and 0.0700 in the strap with the
+spreading at its label (``anode-comb-hand``). Magic's figure lies 18 % under the count. A strap
+of 3.5 um instead of 10 um read 0.584 ohm on 3720 um2 of 1.5 by 40 um stripes, so the strap and
+its label carry much of the path.
+
+In the lumped core the drawn unit holds every binding row of the band, kvco and start-up benches
+at tt, ss and ff but the tuning range at ff, which is 29.78 % against 30 %. The 0.8 um tap fingers
+buy anode margin for 0.1 pF of cathode capacitance, which costs 0.3 % of range at ff, and 3906
+um2 brings the range to 29.97 % but Kvco at ff to 19.57 MHz/V. The unit is not yet placed in
+``varactor_bank``. Magic's "rc" extraction of two such units side by side puts each unit's 62
+anodes on one node instead of one node each, as it does for one unit alone, so the bank's anode
+path cannot be read the way the unit's is.
 
 Simulation notes
 ----------------
@@ -504,8 +544,8 @@ holds the same rows on the schematic. The narrow-pair fault is caught by the set
 amplitude rows and the open-band-gate fault by the step row, while the overlap row does not
 see the open gate. At two crossings of the specification's ranges, ss_low and ff_hot, the
 extracted core's tuning range is under 30 %. The varactor's anode path is the open design
-item ``rc:vco:vco_core``, and section Varactor budget gives the tank that holds the rows with a
-lumped comb junction and the anode path that the drawn comb still misses. The Verilog-A model, and with it the
+item ``rc:vco:vco_core``, and section Varactor budget gives the drawn comb unit that meets the
+anode budget and the re-planned tank in which it misses only the tuning range at ff. The Verilog-A model, and with it the
 ``model_agreement`` row, is not built. The bank unit's Con/Coff and Q are compared with the
 hand formula in ``signoff run signoff/bank.toml`` (doc/datasheet_bank.rst). The study's figures
 in the sections above, except the crossings, predate the move of the bank into its cells, and

@@ -70,13 +70,14 @@ The thick-oxide marker and the implants are not painted as layers of their own. 
 | `bank` | the four switch units stacked, unit k switched by band[k-1], with met4 and met5 tank buses | outp outn band3 band2 band1 band0 vdd vss |
 | `varactor_unit` | an 84 um square pw2nd junction under its 100 um coupling MIM, with its high_po bias resistor (l = 4.3 um, 1268 ohm at tt) | out vctrl vss |
 | `varactor_bank` | two varactor units mirrored, one on each tank node | outp outn vctrl vss |
+| `varactor_comb` | the comb varactor unit that the varactor bank is to take: 62 pw2nd stripes of 1.5 by 48 um (4464 um2) drawn by `comb_junction` with their anode bus under a 10 um met1 to met3 strap on the axis, beside a 150 um coupling MIM, with a high_po bias resistor of l = 1.0 um; not yet placed in the varactor bank | out vctrl vss |
 | `vco_core` | both core pairs, the tail mirror, the bank and the varactor bank, with met4 and met5 tank buses and two met5 coil pads 54 um apart at the top | vdd vss outp outn vctrl band3 band2 band1 band0 ibias |
 
-Device A has its drain on `outp` and its gate on `outn`, and device B the reverse. `pair_n` and `pair_p` are the baseline sizes, and the core pairs are the sizes that the sizing study chose. Each cell is built by `cells/NAME.tcl`. The schematics of `pair_n`, `pair_p` and `vco_core` are hand-written; those of the core pairs are typed out by `tclsh cells/pair_netlist.tcl NAME n|p FINGERS`.
+Device A has its drain on `outp` and its gate on `outn`, and device B the reverse. `pair_n` and `pair_p` are the baseline sizes, and the core pairs are the sizes that the sizing study chose. Each cell is built by `cells/NAME.tcl`. The schematics of `pair_n`, `pair_p` and `vco_core` are hand-written; those of the core pairs are typed out by `tclsh cells/pair_netlist.tcl NAME n|p FINGERS`, and that of `varactor_comb` by `tclsh cells/varactor_netlist.tcl varactor_comb 62 1.5 48 150 149.31 1.0`.
 
 ## Tank cells
 
-`signoff/bank.toml` signs off the switch units, the bank and the varactor cells: DRC, LVS with ports and sizes, PEX, and two benches on the extracted cells at tt, ss and ff. `switch_ac` drives both top plates of each unit in antiphase, as the tank does, with the unit switched in and out, and prints q_on, c_on_ff, c_off_ff, c_off_wiring_ff and ratio with their errors against the hand formula of `sizing/tank_formula.tcl` (R_on from a DC run of the switch alone, the kit's MIM and junction parameters at the corner, and the plates' wiring read from the extracted netlist). `varactor_ac` prints the varactor's Q at mid-control and Cmax/Cmin against Q = w R_b C_j (1 + C_j / C_MIM) and the kit's junction formula. The figures of the last run are in doc/datasheet_bank.rst, which `make datasheet` writes from the run's post logs.
+`signoff/bank.toml` signs off the switch units, the bank and the varactor cells: DRC, LVS with ports and sizes, PEX (with resistance for `varactor_comb`), and two benches on the extracted cells at tt, ss and ff. `switch_ac` drives both top plates of each unit in antiphase, as the tank does, with the unit switched in and out, and prints q_on, c_on_ff, c_off_ff, c_off_wiring_ff and ratio with their errors against the hand formula of `sizing/tank_formula.tcl` (R_on from a DC run of the switch alone, the kit's MIM and junction parameters at the corner, and the plates' wiring read from the extracted netlist). `varactor_ac` prints the varactor's Q at mid-control and Cmax/Cmin against Q = w R_b C_j (1 + C_j / C_MIM) and the kit's junction formula. The figures of the last run are in doc/datasheet_bank.rst, which `make datasheet` writes from the run's post logs.
 
 ## VCO core
 
