@@ -442,7 +442,8 @@ of 3.5 um instead of 10 um read 0.584 ohm on 3720 um2 of 1.5 by 40 um stripes, s
 its label carry much of the path.
 
 In the lumped core the drawn unit holds every binding row of the band, kvco and start-up benches
-at tt, ss and ff but the tuning range at ff, which is 29.78 % against 30 %. The 0.8 um tap fingers
+at tt, ss and ff but the tuning range at ff, which is 29.78 % against 30 %. Its 40 mismatch
+samples at tt (``startup_mc``) read 1.396 to 1.550 V and settle in 23.5 to 24.7 ns. The 0.8 um tap fingers
 buy anode margin for 0.1 pF of cathode capacitance, which costs 0.3 % of range at ff, and 3906
 um2 brings the range to 29.97 % but Kvco at ff to 19.57 MHz/V. The unit is not yet placed in
 ``varactor_bank``. Magic's "rc" extraction of two such units side by side puts each unit's 62
