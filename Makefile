@@ -50,8 +50,10 @@ $(SPIRAL_GDS) &: cells/spiral_cells.tcl cells/spiral_sweep.tcl $(PACKAGE)
 	@grep -q "^Error\|numtank:" build/log/spiral_cells.log && { grep "^Error\|numtank:" build/log/spiral_cells.log; rm -f $(SPIRAL_GDS); exit 1; } || true
 	@for gds in $(SPIRAL_GDS); do test -s $$gds || { echo "no GDS written for $$gds"; exit 1; }; done
 
-# The varactor bank draws its units with the unit's own script
+# The varactor bank draws its units with the unit's own script, whose span
+# and port procedures the comb unit takes too
 build/gds/varactor_bank.gds: cells/varactor_unit.tcl
+build/gds/varactor_comb.gds: cells/varactor_unit.tcl
 
 # The core places the other cells from their GDS
 build/gds/vco_core.gds: build/gds/core_pair_p.gds build/gds/core_pair_n.gds build/gds/tail_mirror.gds \

@@ -3,18 +3,15 @@
 lappend auto_path [file normalize [file join [file dirname [info script]] .. numtank]]
 package require numtank
 
+# Take unit_span and unit_port from the solid unit's script without building it
+set draw_only 1
+source [file join [file dirname [info script]] varactor_unit.tcl]
+unset draw_only
+
 # Unit sizes in um
 set comb_size {
     stripe_width 1.5 stripe_length 48 stripes 62 mim_side 150 bias_length 1.0
     strap 10.0 bottom 12.0 plate_gap 0.9
-}
-
-# Returns the x span between distances near and far from the axis, on the
-# unit's side of it. Hand 1 puts the unit left of the axis and -1 right of it.
-proc comb_span {axis hand near far} {
-    set a [expr {$axis - $hand * $near}]
-    set b [expr {$axis - $hand * $far}]
-    return [list [expr {min($a, $b)}] [expr {max($a, $b)}]]
 }
 
 # Paints a cut layer in short runs up a box, because Magic's resistance
@@ -39,16 +36,16 @@ proc varactor_comb {axis hand} {
     set near [expr {$strap - $bus}]
     set width [expr {$bus + 0.3 + $stripe_length + 0.3 + [dict get $numtank::comb_rule cathode_bus]}]
     set far [expr {$near + $width}]
-    lassign [comb_span $axis $hand $near $far] x0 x1
+    lassign [unit_span $axis $hand $near $far] x0 x1
     set comb [numtank::comb_junction $stripe_width $stripe_length $stripes $x0 $bottom $toward]
     lassign [dict get $comb box] b0 b1 b2 b3
 
     # Axis strap of met1 to met3
-    lassign [comb_span $axis $hand 0 $strap] s0 s2
+    lassign [unit_span $axis $hand 0 $strap] s0 s2
     foreach layer {metal1 metal2 metal3} {
         numtank::rect $layer $s0 $b1 $s2 $b3
     }
-    lassign [comb_span $axis $hand 0.8 [expr {$strap - 0.3}]] c0 c2
+    lassign [unit_span $axis $hand 0.8 [expr {$strap - 0.3}]] c0 c2
     comb_cuts via1 $c0 [expr {$b1 + 0.5}] $c2 [expr {$b3 - 0.5}]
     comb_cuts via2 $c0 [expr {$b1 + 0.5}] $c2 [expr {$b3 - 0.5}]
 
@@ -60,13 +57,13 @@ proc varactor_comb {axis hand} {
 
     # MIM beyond the cathode bus, its bottom plate reaching back over the bus
     set inner [expr {$far + $plate_gap}]
-    lassign [comb_span $axis $hand $inner [expr {$inner + $mim_side}]] m0 m1
+    lassign [unit_span $axis $hand $inner [expr {$inner + $mim_side}]] m0 m1
     set mim [numtank::mim_cap $mim_side $m0 0 $b3]
     lassign [dict get $mim met3] p0 p1 p2 p3
     numtank::rect metal3 [expr {min($p0, $k0)}] $k1 [expr {max($p2, $k2)}] $k3
 
     # Bias resistor under the cathode bus, up from vctrl to the cathode
-    lassign [comb_span $axis $hand [expr {$far - 2.5}] [expr {$far - 1.09}]] r0 r1
+    lassign [unit_span $axis $hand [expr {$far - 2.5}] [expr {$far - 1.09}]] r0 r1
     set resistor [numtank::poly_resistor high_po_1p41 $bias_length $r0 1.5]
     lassign [dict get $resistor ends bottom] e0 v0 e1 v1
     lassign [dict get $resistor ends top] t0 t1 t2 t3
@@ -74,7 +71,7 @@ proc varactor_comb {axis hand} {
     numtank::rect via1 [expr {$t0 + 0.1}] [expr {$t1 + 0.1}] [expr {$t2 - 0.1}] [expr {$t3 - 0.1}]
 
     # Control strip to the axis
-    lassign [comb_span $axis $hand 0 [expr {$far - 1.09}]] x0 x1
+    lassign [unit_span $axis $hand 0 [expr {$far - 1.09}]] x0 x1
     numtank::rect metal1 $x0 $v0 $x1 $v1
 
     # Label points on bare metal
@@ -95,12 +92,7 @@ load $cell
 set unit [varactor_comb 220 1]
 set index 0
 foreach port {out vctrl vss} {
-    lassign [dict get $unit $port] x y layer
-    set x [numtank::snap $x]
-    set y [numtank::snap $y]
-    box values ${x}um ${y}um ${x}um ${y}um
-    label $port c $layer
-    port $port make [incr index]
+    unit_port $port [dict get $unit $port] [incr index]
 }
 lassign [dict get $unit mim capm] - c1 - c3
 puts "MIM [dict get $unit mim side] by [numtank::snap [expr {$c3 - $c1}]] um, junction [dict get $unit comb area] um2"

@@ -64,33 +64,21 @@ proc numtank::comb_junction {width length stripes x y {toward up}} {
 
     # Tap strips, each with its finger to the anode bus
     set shapes {}
+    set t0 [expr {$gy0 + $tap_end}]
+    set t1 [expr {$gy1 - $tap_end}]
     for {set index 0} {$index <= $stripes} {incr index} {
         set tx [expr {$gx0 + $index * $pitch}]
-        set cx [expr {$tx + $tap_width / 2.0}]
-        set c0 [expr {$gy0 + $tap_end}]
-        set c1 [expr {$gy1 - $tap_end}]
-        lappend shapes [list psd $tx $gy0 [expr {$tx + $tap_width}] $gy1]
-        lappend shapes [list psc [expr {$cx - $cut / 2.0}] $c0 [expr {$cx + $cut / 2.0}] $c1]
-        lappend shapes [list locali [expr {$cx - $li_width / 2.0}] [expr {$c0 - $li_over_cut}] \
-            [expr {$cx + $li_width / 2.0}] [expr {$c1 + $li_over_cut}]]
-        lappend shapes [list mcon [expr {$cx - $cut / 2.0}] $c0 [expr {$cx + $cut / 2.0}] $c1]
-        lappend shapes [list metal1 [expr {$cx - $tap_finger / 2.0}] 0 \
-            [expr {$cx + $tap_finger / 2.0}] [expr {$c1 + $m1_over_cut}]]
+        lappend shapes {*}[comb_strip psd psc $tx [expr {$tx + $tap_width}] $gy0 $gy1 $t0 $t1 \
+            $tap_finger 0 [expr {$t1 + $m1_over_cut}]]
     }
 
     # Stripes, each with its finger to the cathode bus
+    set s0 [expr {$gy0 + $cut_inset}]
+    set s1 [expr {$gy1 - $cut_inset}]
     for {set index 0} {$index < $stripes} {incr index} {
         set sx [expr {$gx0 + $tap_width + $tap_gap + $index * $pitch}]
-        set cx [expr {$sx + $width / 2.0}]
-        set c0 [expr {$gy0 + $cut_inset}]
-        set c1 [expr {$gy1 - $cut_inset}]
-        lappend shapes [list ndiode $sx $gy0 [expr {$sx + $width}] $gy1]
-        lappend shapes [list ndic [expr {$cx - $cut / 2.0}] $c0 [expr {$cx + $cut / 2.0}] $c1]
-        lappend shapes [list locali [expr {$cx - $li_width / 2.0}] [expr {$c0 - $li_over_cut}] \
-            [expr {$cx + $li_width / 2.0}] [expr {$c1 + $li_over_cut}]]
-        lappend shapes [list mcon [expr {$cx - $cut / 2.0}] $c0 [expr {$cx + $cut / 2.0}] $c1]
-        lappend shapes [list metal1 [expr {$cx - $finger / 2.0}] [expr {$c0 - $m1_over_cut}] \
-            [expr {$cx + $finger / 2.0}] $y1]
+        lappend shapes {*}[comb_strip ndiode ndic $sx [expr {$sx + $width}] $gy0 $gy1 $s0 $s1 \
+            $finger [expr {$s0 - $m1_over_cut}] $y1]
     }
 
     # Buses across the whole box
@@ -112,6 +100,22 @@ proc numtank::comb_junction {width length stripes x y {toward up}} {
         grid [lmap value [comb_place {*}$frame $gx0 $gy0 $gx1 $gy1] {snap $value}] \
         anode_bus [lmap value [comb_place {*}$frame {*}$anode] {snap $value}] \
         cathode_bus [lmap value [comb_place {*}$frame {*}$cathode] {snap $value}]]
+}
+
+# Returns the shapes of one contacted strip in a comb's own frame: the
+# diffusion, its contact from c0 to c1 with li and mcon over it, and a met1
+# finger of width from f0 to f1, all centred on the strip
+proc numtank::comb_strip {diffusion contact x0 x1 y0 y1 c0 c1 width f0 f1} {
+    variable comb_rule
+    set cut [dict get $comb_rule cut]
+    set li [dict get $comb_rule li_width]
+    set over [dict get $comb_rule li_over_cut]
+    set cx [expr {($x0 + $x1) / 2.0}]
+    return [list [list $diffusion $x0 $y0 $x1 $y1] \
+        [list $contact [expr {$cx - $cut / 2.0}] $c0 [expr {$cx + $cut / 2.0}] $c1] \
+        [list locali [expr {$cx - $li / 2.0}] [expr {$c0 - $over}] [expr {$cx + $li / 2.0}] [expr {$c1 + $over}]] \
+        [list mcon [expr {$cx - $cut / 2.0}] $c0 [expr {$cx + $cut / 2.0}] $c1] \
+        [list metal1 [expr {$cx - $width / 2.0}] $f0 [expr {$cx + $width / 2.0}] $f1]]
 }
 
 # Maps a box from a comb's own frame, across the stripes (u) and along them

@@ -205,8 +205,11 @@ test anode-varactor-budget {each varactor's anode path in Magic's resistance ext
     set status
 } -result 0
 
+# Read the comb unit's paths once for both of its tests
+set comb_check [anode_run [file join $::project build extracted rc varactor_comb.spice] 0.5]
+
 test anode-comb-budget {the comb unit's anode path in Magic's resistance extraction is under 0.5 ohm} -body {
-    lassign [anode_run [file join $::project build extracted rc varactor_comb.spice] 0.5] status output
+    lassign $::comb_check status output
     puts [lindex [split $output \n] end]
     list $status [llength [anode_values $output anode_ohm]]
 } -result {0 1}
@@ -222,7 +225,7 @@ test anode-comb-hand {the comb unit's anode path in Magic's network lies within 
     set stack [expr {1.0 / (1 / 0.125 + 1 / 0.125 + 1 / 0.047)}]
     set strap [expr {$stack * (137.3 / 2.0) / 10.0 / 3.0 / 2.0 + $stack / acos(-1) * log(10.0 / 0.1)}]
     set hand [expr {$well + $fingers + $strap}]
-    lassign [anode_run [file join $::project build extracted rc varactor_comb.spice] 0.5] status output
+    lassign $::comb_check status output
     set magic [lindex [anode_values $output worst_anode_ohm] 0]
     puts [format "comb unit anode path: Magic %.4f ohm, hand %.4f ohm (p-well %.4f, fingers %.4f, strap %.4f)" \
         $magic $hand $well $fingers $strap]
