@@ -316,7 +316,7 @@ capacitance behind the coupling MIM in two ways. The kit's sidewall is 36.0 aF p
 perimeter at tt with a grading of 0.0009, so it does not tune, and the tap metal beside every
 stripe couples the cathode to vss. Arrays were drawn with the procedures, written to GDS and
 extracted by Magic with "c" for the cathode's capacitance to vss, with a MIM over the array as
-in the unit, and with "rc" for the anode path that ``checks/anode_path.tcl`` reads. Each figure
+in the solid unit, and with "rc" for the anode path that ``checks/anode_path.tcl`` reads. Each figure
 is given per um2 of junction, so that it scales with the area A.
 
 ==================  ==========  ==========  ==========  ===============  ============  ===========
@@ -355,12 +355,13 @@ series resistance for its anode and its cathode path. The MIM side, the length o
 varactor's bias resistor and the count of tail units were changed in the same copy and in the
 schematic that it is matched against. The copies were made by scratch scripts that are not in
 the repository. Every row below uses the tap metal of 1.5 um comb stripes at 163 to 168 aF/um2
-and 0.35 to 0.5 ohm of anode path, except the last two. The 1.3 um row uses 197.3 aF/um2 and
-0.5 ohm. The 1.0 um row uses 242.5 aF/um2, under the table's 266.7, and 0.37 ohm, so it reads
-those stripes a little better than they are. The cathode path of these rows is 0.35 to 0.42 ohm.
-The last three rows use the figures of the drawn unit below, with 0.8 um tap fingers where
-marked, and its cathode capacitance less the 0.117 pF of the solid unit that the merged core
-already holds. A settle time of 300 ns is a start whose envelope was still falling after 300 ns.
+and 0.35 to 0.5 ohm of anode path, except the 1.0 and 1.3 um rows and the last three. The 1.3
+um row uses 197.3 aF/um2 and 0.5 ohm. The 1.0 um row uses 242.5 aF/um2, under the table's
+266.7, and 0.37 ohm, so it reads those stripes a little better than they are. The cathode path
+of these rows is 0.35 to 0.42 ohm. The last three rows use the figures of the drawn unit below,
+with 0.8 um tap fingers where marked, and its cathode capacitance less the 0.117 pF of the solid
+unit that the merged core already holds. A settle time of 300 ns is a start whose envelope was
+still falling after 300 ns.
 
 ========  =====  ==========  =====  =============  ============  =============  ================  ============
 A (um2)   MIM    bias        tail   range tt, ss,  least Kvco    ss, sub-band   ss, longest       most current
