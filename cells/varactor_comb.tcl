@@ -31,10 +31,11 @@ proc varactor_comb {axis hand} {
     dict with comb_size {}
     set toward [expr {$hand > 0 ? "left" : "right"}]
     set bus [dict get $numtank::comb_rule anode_bus]
+    set gap [dict get $numtank::comb_rule bus_gap]
+    set width [expr {$bus + 2 * $gap + $stripe_length + [dict get $numtank::comb_rule cathode_bus]}]
 
     # Comb with its anode bus inside the strap
     set near [expr {$strap - $bus}]
-    set width [expr {$bus + 0.3 + $stripe_length + 0.3 + [dict get $numtank::comb_rule cathode_bus]}]
     set far [expr {$near + $width}]
     lassign [unit_span $axis $hand $near $far] x0 x1
     set comb [numtank::comb_junction $stripe_width $stripe_length $stripes $x0 $bottom $toward]
