@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS := pair_n pair_p core_pair_n core_pair_p tail_mirror \
-	switch_unit_1 switch_unit_2 switch_unit_3 switch_unit_4 bank varactor_unit varactor_bank varactor_comb vco_core
+	switch_unit_1 switch_unit_2 switch_unit_3 switch_unit_4 bank varactor_unit varactor_bank vco_core
 CONFIGS := pair bank vco spiral
 PACKAGE := $(wildcard numtank/*.tcl)
 
@@ -13,8 +13,11 @@ SPIRALS := $(shell sed -n 's/^ *\(spiral_[a-z0-9_]*\) *{.*/\1/p' cells/spiral_sw
 SPIRAL_GDS := $(SPIRALS:%=build/gds/%.gds)
 MERGED := build/extracted/vco_core_merged.spice
 RC_VARACTOR := build/extracted/rc/varactor_bank.spice
-RC_COMB := build/extracted/rc/varactor_comb.spice
+RC_UNIT := build/extracted/rc/varactor_unit.spice
 ANODE := build/extracted/vco_core_anode.spice
+STANDIN := build/extracted/vco_core_merged_standin.spice \
+	$(foreach core,vco_core_merged vco_core_anode,$(foreach corner,tt ss ff,build/extracted/$(core)_standin_$(corner).spice))
+SCHEMATIC_STANDIN := build/standin/varactor_unit.spice
 TANK_CELLS := bank varactor_bank core_pair_n core_pair_p
 CELL_NETLISTS := $(TANK_CELLS:%=build/extracted/magic/%.spice)
 COIL := -style symmetric -turns 3 -radius 205 -width 25 -spacing 2 -shunt 1
@@ -23,7 +26,7 @@ MODELS := build/models/coil.spice
 .PHONY: all gds models test unit signoff schematic crossings datasheet clean
 .DELETE_ON_ERROR:
 
-all: $(GDS) $(SPIRAL_GDS) $(MODELS) $(MERGED) $(ANODE) $(RC_COMB) $(CELL_NETLISTS)
+all: $(GDS) $(SPIRAL_GDS) $(MODELS) $(MERGED) $(ANODE) $(STANDIN) $(SCHEMATIC_STANDIN) $(CELL_NETLISTS)
 
 # The cells alone and the coil model, for faults that must not run the match
 gds: $(GDS) $(SPIRAL_GDS)
@@ -50,10 +53,8 @@ $(SPIRAL_GDS) &: cells/spiral_cells.tcl cells/spiral_sweep.tcl $(PACKAGE)
 	@grep -q "^Error\|numtank:" build/log/spiral_cells.log && { grep "^Error\|numtank:" build/log/spiral_cells.log; rm -f $(SPIRAL_GDS); exit 1; } || true
 	@for gds in $(SPIRAL_GDS); do test -s $$gds || { echo "no GDS written for $$gds"; exit 1; }; done
 
-# The varactor bank draws its units with the unit's own script, whose span
-# and port procedures the comb unit takes too
+# The varactor bank draws its units with the unit's own script
 build/gds/varactor_bank.gds: cells/varactor_unit.tcl
-build/gds/varactor_comb.gds: cells/varactor_unit.tcl
 
 # The core places the other cells from their GDS
 build/gds/vco_core.gds: build/gds/core_pair_p.gds build/gds/core_pair_n.gds build/gds/tail_mirror.gds \
@@ -80,12 +81,14 @@ signoff: all
 	done; exit $$status
 
 # Every row of the core on its schematic, judged from signoff's own table.
+# The runs take the schematics with each junction's sidewall as its
+# capacitance, since ngspice stops on the kit's sidewall past 0.1 V forward.
 # signoff sim exits with 1 when a row is not met, which the table then shows
 # and the judge reads; any other failure fails the target.
 schematic: all
 	@mkdir -p build/log
 	@start=$$(date +%s); \
-	signoff sim signoff/vco.toml startup startup_mc band kvco --schematic --out build/schematic \
+	signoff sim signoff/vco.toml startup startup_mc band kvco --schematic -D schematics=build/standin --out build/schematic \
 	    > build/log/schematic.txt 2>&1; code=$$?; \
 	tail -3 build/log/schematic.txt; \
 	tclsh checks/schematic_rows.tcl build/schematic/spec/table.md signoff/vco.limits.toml signoff/pending vco; \
@@ -109,21 +112,43 @@ $(MERGED): build/gds/vco_core.gds $(wildcard cells/*.spice) signoff/vco.toml ben
 	    > build/log/extract_vco_core.txt 2>&1 || { tail -20 build/log/extract_vco_core.txt; exit 1; }
 	tclsh benches/merge_fingers.tcl build/extracted/magic/vco_core.spice $@
 
-# The merged core with the varactor bank as Magic extracts it with
-# resistance, so that each junction's anode reaches vss through the p-well
-$(RC_VARACTOR): build/gds/varactor_bank.gds $(wildcard cells/*.spice) signoff/bank.toml
+# The varactor unit as Magic extracts it with resistance, so that each
+# junction's anode reaches vss through the p-well and the comb's metal
+$(RC_UNIT): build/gds/varactor_unit.gds $(wildcard cells/*.spice) signoff/bank.toml
 	@mkdir -p build/extracted/rc build/log
-	@signoff extract signoff/bank.toml varactor_bank -D varactor_parasitics=rc --to build/extracted/rc \
-	    > build/log/extract_varactor_rc.txt 2>&1 || { tail -20 build/log/extract_varactor_rc.txt; exit 1; }
-# The comb unit as Magic extracts it with resistance, for its anode path
-$(RC_COMB): build/gds/varactor_comb.gds $(wildcard cells/*.spice) signoff/bank.toml
-	@mkdir -p build/extracted/rc build/log
-	@signoff extract signoff/bank.toml varactor_comb --to build/extracted/rc \
-	    > build/log/extract_comb_rc.txt 2>&1 || { tail -20 build/log/extract_comb_rc.txt; exit 1; }
+	@signoff extract signoff/bank.toml varactor_unit -D varactor_parasitics=rc --to build/extracted/rc \
+	    > build/log/extract_unit_rc.txt 2>&1 || { tail -20 build/log/extract_unit_rc.txt; exit 1; }
+
+# The varactor bank with each placed unit's own resistance extraction in
+# place of its devices, and the merged core with that bank. Magic's
+# resistance extraction of the bank whole puts the two units' anodes on one
+# node, so each copy of the same cell takes the unit's network instead.
+$(RC_VARACTOR): build/extracted/magic/varactor_bank.spice $(RC_UNIT) benches/splice_cell.tcl
+	tclsh benches/splice_cell.tcl build/extracted/magic/varactor_bank.spice cells/varactor_bank.spice XP $(RC_UNIT) \
+	    build/extracted/rc/varactor_bank_xp.spice
+	tclsh benches/splice_cell.tcl build/extracted/rc/varactor_bank_xp.spice cells/varactor_bank.spice XN $(RC_UNIT) $@
 $(ANODE): $(MERGED) $(RC_VARACTOR) benches/splice_cell.tcl benches/merge_fingers.tcl
 	tclsh benches/splice_cell.tcl build/extracted/magic/vco_core.spice cells/vco_core.spice XV $(RC_VARACTOR) \
 	    build/extracted/vco_core_spliced.spice
 	tclsh benches/merge_fingers.tcl build/extracted/vco_core_spliced.spice $@
+
+# The extracted cores and the schematics with each junction's sidewall as
+# its capacitance, for the runs in which ngspice stops on the kit's sidewall.
+# signoff reads a number in each capacitor of an extracted netlist, so the
+# cores it runs take the value at one corner. The schematics and the
+# core that ngspice runs alone take the kit's expression.
+build/extracted/%_standin.spice: build/extracted/%.spice benches/sidewall_cap.tcl
+	tclsh benches/sidewall_cap.tcl $< $@
+build/extracted/%_standin_tt.spice: build/extracted/%.spice benches/sidewall_cap.tcl
+	tclsh benches/sidewall_cap.tcl $< $@ tt
+build/extracted/%_standin_ss.spice: build/extracted/%.spice benches/sidewall_cap.tcl
+	tclsh benches/sidewall_cap.tcl $< $@ ss
+build/extracted/%_standin_ff.spice: build/extracted/%.spice benches/sidewall_cap.tcl
+	tclsh benches/sidewall_cap.tcl $< $@ ff
+$(SCHEMATIC_STANDIN): $(wildcard cells/*.spice) benches/sidewall_cap.tcl
+	@mkdir -p build/standin
+	cp cells/*.spice build/standin/
+	tclsh benches/sidewall_cap.tcl cells/varactor_unit.spice $@
 
 # The core's cells as Magic extracts them, for the tank wiring check
 build/extracted/magic/bank.spice build/extracted/magic/varactor_bank.spice &: \

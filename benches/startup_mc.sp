@@ -10,6 +10,12 @@ Iref vdd ibias PWL(0 0 {ramp} {iref})
 Von on 0 PWL(0 0 {ramp} {vdd})
 Vmid vmid 0 {vctrl_mid}
 
+* Find the operating point at rest by gmin stepping alone. With the comb
+* varactors, the first Newton solve of mismatch samples 25 and 27 on the
+* schematic put unit 4's plates near 250 and 290 V on the bias resistors'
+* voltage coefficient, and the transient then stopped at unit 4's gate.
+.option noopiter
+
 * divider load and the start-up kick at the end of the ramp
 Clp outp 0 {cload}
 Cln outn 0 {cload}

@@ -115,9 +115,9 @@ proc switch_ac::capacitor {statement nets where} {
     return [list {*}$mapped $farads]
 }
 
-# Returns each unit's wiring capacitors {net net farads} from the cells the run simulated. A
-# schematic run holds none, which is no wiring. Only the C elements of each switch_unit subcircuit count.
-proc switch_ac::wiring {path paths} {
+# Returns the C statements of each subcircuit in a netlist of the cells a run simulated, by the
+# subcircuit's name in lower case. A schematic run holds none, which is no wiring.
+proc switch_ac::subckt_capacitors {path} {
     if {![file isfile $path]} {
         error "tank: no netlist $path of the simulated cells"
     }
@@ -153,6 +153,13 @@ proc switch_ac::wiring {path paths} {
     if {$current ne ""} {
         error "tank: $path ends inside $current, with no .ends"
     }
+    return $found
+}
+
+# Returns each unit's wiring capacitors {net net farads} from the cells the run simulated. Only the
+# C elements of each switch_unit subcircuit count.
+proc switch_ac::wiring {path paths} {
+    set found [subckt_capacitors $path]
 
     # Map each unit's capacitors onto its schematic's nets
     set result [dict create]

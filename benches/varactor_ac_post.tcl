@@ -40,6 +40,21 @@ proc varactor_ac::resistor {path corner freq} {
     return $result
 }
 
+# Returns the varactor_unit's wiring capacitors {net net farads} on the nets of its schematic at
+# path, from the netlist of the cells the run simulated
+proc varactor_ac::wiring {netlist path} {
+    set found [switch_ac::subckt_capacitors $netlist]
+    if {![dict exists $found varactor_unit]} {
+        error "tank: $netlist holds no subcircuit varactor_unit"
+    }
+    set nets [tank::cell_nets [tank::read_cell $path]]
+    set capacitors {}
+    foreach statement [dict get $found varactor_unit] {
+        lappend capacitors [switch_ac::capacitor $statement $nets "$netlist varactor_unit"]
+    }
+    return $capacitors
+}
+
 # Returns C in F and Q of one .ac row of the admittance into the coupling plate
 proc varactor_ac::figures {row} {
     lassign $row freq values
@@ -67,7 +82,7 @@ proc varactor_ac::measure {folder cells corner celsius controls} {
     set centre $switch_ac::centre
     set path [file join $cells varactor_unit.spice]
 
-    # Read every .ac file before the resistor's run
+    # Read every .ac file and the simulated cell's wiring before the resistor's run
     set capacitances [dict create]
     set lines {}
     foreach point $points {
@@ -81,14 +96,21 @@ proc varactor_ac::measure {folder cells corner celsius controls} {
                 [expr {[dict get $each freq] / 1e6}] [expr {[dict get $each c] * 1e12}] [dict get $each q]]
         }
     }
+    set netlist [file join $folder cells.spice]
+    set wiring [wiring $netlist $path]
     lassign [resistor $path $corner $centre] r_bias c_resistor
-    set formula [tank::varactor_formula $path $corner $celsius $r_bias $c_resistor [lmap point $points {dict get $controls $point}] $centre]
+    set formula [tank::varactor_formula $path $corner $celsius $r_bias $c_resistor [lmap point $points {dict get $controls $point}] \
+        $centre $wiring]
 
-    # List the formula at each point
+    # List the wiring and the formula at each point
+    set count [llength $wiring]
+    lappend lines [format "varactor_unit wiring from %s: %d %s, %.2f fF behind C_MIM, %.2f fF across it and %.2f fF across the unit" \
+        [file tail $netlist] $count [expr {$count == 1 ? "capacitor" : "capacitors"}] [expr {[dict get $formula wiring_behind] * 1e15}] \
+        [expr {[dict get $formula wiring_across] * 1e15}] [expr {[dict get $formula wiring_out] * 1e15}]]
     foreach point $points entry [dict get $formula points] {
-        lappend lines [format "varactor_unit formula at %s %.3f V: C_j %.4f pF and the resistor's %.2f fF behind C_MIM, C %.4f pF, Q %.2f" $point \
-            [dict get $entry volts] [expr {[dict get $entry c_junction] * 1e12}] [expr {$c_resistor * 1e15}] \
-            [expr {[dict get $entry c] * 1e12}] [dict get $entry q]]
+        lappend lines [format "varactor_unit formula at %s %.3f V: C_j %.4f pF of %d junctions, the resistor's %.2f fF and the wiring behind C_MIM, C %.4f pF, Q %.2f" \
+            $point [dict get $entry volts] [expr {[dict get $entry c_junction] * 1e12}] [dict get $formula junctions] \
+            [expr {$c_resistor * 1e15}] [expr {[dict get $entry c] * 1e12}] [dict get $entry q]]
         dict set expected $point $entry
     }
 
@@ -97,13 +119,16 @@ proc varactor_ac::measure {folder cells corner celsius controls} {
     set least [extreme min $capacitances]
     set ratio [expr {[dict get $capacitances $largest] / [dict get $capacitances $least]}]
     set q [dict get $measured mid q]
-    lappend lines [format "varactor_unit formula: R_b %.1f ohm from the lone resistor, C_MIM %.3f pF, Cmax/Cmin %.4f" \
-        $r_bias [expr {[dict get $formula c_mim] * 1e12}] [dict get $formula ratio]] \
+    lappend lines [format "varactor_unit formula: R_b %.1f ohm from the lone resistor, C_MIM %.3f pF and %.3f pF with the wiring across it, Cmax/Cmin %.4f" \
+        $r_bias [expr {[dict get $formula c_mim] * 1e12}] [expr {[dict get $formula c_coupling] * 1e12}] [dict get $formula ratio]] \
         "varactor_unit .ac: Cmax at $largest, Cmin at $least"
     set figures [list [format "q_mid = %.3f" $q] \
         [format "cmax_pf = %.4f" [expr {[dict get $capacitances $largest] * 1e12}]] \
         [format "cmin_pf = %.4f" [expr {[dict get $capacitances $least] * 1e12}]] \
         [format "ratio = %.4f" $ratio] \
+        [format "wiring_behind_ff = %.2f" [expr {[dict get $formula wiring_behind] * 1e15}]] \
+        [format "wiring_across_ff = %.2f" [expr {[dict get $formula wiring_across] * 1e15}]] \
+        [format "wiring_out_ff = %.2f" [expr {[dict get $formula wiring_out] * 1e15}]] \
         [format "q_error_pct = %.3f" [switch_ac::error_pct $q [dict get $expected mid q]]] \
         [format "ratio_error_pct = %.3f" [switch_ac::error_pct $ratio [dict get $formula ratio]]]]
     return [list $lines $figures]

@@ -5,7 +5,7 @@ set draw_only 1
 source [file join [file dirname [info script]] varactor_unit.tcl]
 
 set cell varactor_bank
-set axis 104
+set axis 220
 
 # Draw the two units mirrored about the axis
 puts "drawing $cell"

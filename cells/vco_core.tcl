@@ -55,6 +55,7 @@ set track_half 0.3
 set vdd_half 2.8
 set met5_space 1.6
 set strap_inner 3.4
+set bridge_half 10.0
 
 # Start the tank's metal 5 one grid step past the spacing from vdd, so that
 # every via4 field of a strap is an even number of grid steps wide. Magic
@@ -100,10 +101,13 @@ select clear
 set band_far 8.12
 set strap_far [expr {$band_far - 0.22}]
 
-# Find the varactor plates
-set plate_y0 [expr {$varactor_y + $v1 + 0.14}]
+# Find the varactor plates, each a MIM beyond its comb junction, whose
+# met4 top plate starts mim_side inside the plate's outer edge
+set mim_side 150.0
+set plate_y0 $varactor_y
 set plate_y1 [expr {$varactor_y + $v3 - 0.14}]
 set plate_outer [expr {$v2 - 0.14 - $varactor_axis}]
+set plate_inner [expr {$plate_outer - $mim_side}]
 
 # Put the coil pads 54 um apart, so that each 25 um pad sits on its bus
 # column and the coil's leads land with no jog in the bus
@@ -134,20 +138,19 @@ foreach side {-1 1} {
     set f0 [expr {$c0 + 0.12}]
     set f1 [expr {$c1 - 0.12}]
 
-    # Run the lower column
+    # Run the lower column past the comb junctions to the bank. The comb
+    # holds metal 1 to metal 3 only, so the column keeps its via4 field.
     set y0 [lindex $floors 0]
-    numtank::stacked_bus $c0 $y0 $c1 [expr {$plate_y0 + 1.0}] \
-        [list [list $f0 [expr {$y0 + 0.12}] $f1 [expr {$plate_y0 - 0.5}]]]
+    numtank::stacked_bus $c0 $y0 $c1 [expr {$bank_y + 1.0}] \
+        [list [list $f0 [expr {$y0 + 0.12}] $f1 [expr {$bank_y - 0.2}]]]
 
-    # Cover the plate with metal 5 only. Via4 may not stand on the plate,
-    # because Magic paints it over the plate's contact and cuts the plate off.
-    lassign [span $side $tank_met5_inner $plate_outer] x0 x1
-    numtank::rect metal5 $x0 $plate_y0 $x1 $plate_y1
-
-    # Join the plate to the bank's column. Each via4 field keeps 0.5 um from
-    # the bank's own, since two fields in different cells cut out of step.
-    numtank::stacked_bus $c0 [expr {$plate_y1 - 1.0}] $c1 [expr {$bank_y + 1.0}] \
-        [list [list $f0 [expr {$plate_y1 + 0.5}] $f1 [expr {$bank_y - 0.2}]]]
+    # Bridge the column to the MIM's top plate on metal 4, overlapping the
+    # plate by 1 um. Via4 may not stand on the plate, because Magic paints
+    # it over the plate's contact and cuts the plate off.
+    set bridge_y0 [expr {($plate_y0 + $plate_y1) / 2.0 - $bridge_half}]
+    set bridge_y1 [expr {($plate_y0 + $plate_y1) / 2.0 + $bridge_half}]
+    lassign [span $side [expr {$bus_outer - 1.0}] [expr {$plate_inner + 1.0}]] x0 x1
+    numtank::rect metal4 $x0 $bridge_y0 $x1 $bridge_y1
 
     # Run the upper column to the pad
     numtank::stacked_bus $c0 [expr {$bank_top - 1.0}] $c1 [expr {$pad_y0 + 1.0}] \
@@ -192,12 +195,11 @@ foreach point $vss_points {
     set vss_top [expr {max($vss_top, [lindex [dict get $pads metal4] 3])}]
 }
 
-# Tie the varactor's ground strip on the axis, whose label sits 0.05 um up
-# its 1 um height. Its tower stands 0.1 um nearer the axis and runs along the
-# strip, because metal 3 must keep 1.34 um from the plates.
+# Tie the varactor's ground strap on the axis, whose metal 3 runs the
+# comb's height with vss labelled at its middle, up to the vss track
 findlabel $varactor/vss
-set strip [expr {[lindex [box values] 1] * $scale + 0.45}]
-numtank::via_tower metal1 metal4 [expr {$vss_x + 0.1}] [expr {$strip - 0.3}] [expr {$vss_x + 0.1}] [expr {$strip + 0.3}]
+set strip [expr {[lindex [box values] 1] * $scale}]
+numtank::via_tower metal3 metal4 [expr {$vss_x - 0.1}] [expr {$strip - 0.3}] [expr {$vss_x + 0.1}] [expr {$strip + 0.3}]
 
 # Bring the tail mirror's vss band to the bottom edge on both sides
 set floor 0

@@ -70,10 +70,10 @@ proc datasheet::render {figures} {
         "Every figure below was printed by ``signoff run signoff/bank.toml`` on the extracted cells, in" \
         "the post log of its bench at each corner (``build/signoff/bank/spec/BENCH/CORNER/post.log``)." \
         "The switch units are driven in antiphase at 1172 MHz with the unit switched in and out, and" \
-        "R_on comes from a DC run of the switch alone. The varactor unit is read at vctrl_lo," \
-        "vctrl_mid and vctrl_hi on its capacitance-only extraction, which ties the junction's anode" \
-        "to vss and leaves out its p-well path to the ring (design item ``rc:vco:vco_core``). Run" \
-        "``make datasheet`` after the sign-off run to renew this page." ""]
+        "R_on comes from a DC run of the switch alone. Every varactor figure is read at vctrl_lo," \
+        "vctrl_mid and vctrl_hi on the unit's capacitance-only extraction, which ties each junction's" \
+        "anode to vss and so leaves out the comb's anode path of 0.4651 ohm (``tests/anode_path.test``," \
+        "anode-unit-budget). Run ``make datasheet`` after the sign-off run to renew this page." ""]
     foreach unit $units {
         lappend lines $unit [string repeat - [string length $unit]] "" \
             ".. list-table:: $unit, switch_ac" "   :header-rows: 1" "" \

@@ -6,10 +6,10 @@ Bank datasheet
 Every figure below was printed by ``signoff run signoff/bank.toml`` on the extracted cells, in
 the post log of its bench at each corner (``build/signoff/bank/spec/BENCH/CORNER/post.log``).
 The switch units are driven in antiphase at 1172 MHz with the unit switched in and out, and
-R_on comes from a DC run of the switch alone. The varactor unit is read at vctrl_lo,
-vctrl_mid and vctrl_hi on its capacitance-only extraction, which ties the junction's anode
-to vss and leaves out its p-well path to the ring (design item ``rc:vco:vco_core``). Run
-``make datasheet`` after the sign-off run to renew this page.
+R_on comes from a DC run of the switch alone. Every varactor figure is read at vctrl_lo,
+vctrl_mid and vctrl_hi on the unit's capacitance-only extraction, which ties each junction's
+anode to vss and so leaves out the comb's anode path of 0.4651 ohm (``tests/anode_path.test``,
+anode-unit-budget). Run ``make datasheet`` after the sign-off run to renew this page.
 
 switch_unit_1
 -------------
@@ -162,22 +162,22 @@ varactor_unit
      - ss
      - ff
    * - Q at vctrl_mid
-     - 69.31
-     - 97.36
-     - 45.82
+     - 19.49
+     - 25.92
+     - 13.90
    * - C max (pF)
-     - 5.9642
-     - 6.9234
-     - 4.9467
+     - 5.5767
+     - 6.4168
+     - 4.6849
    * - C min (pF)
-     - 3.9027
-     - 4.6030
-     - 3.1902
+     - 3.7607
+     - 4.3235
+     - 3.1905
    * - Cmax/Cmin
-     - 1.5282
-     - 1.5041
-     - 1.5506
+     - 1.4829
+     - 1.4842
+     - 1.4684
    * - bias resistor (ohm)
-     - 1268.2
-     - 1469.5
-     - 1068.7
+     - 508.2
+     - 582.2
+     - 434.4

@@ -4,11 +4,12 @@ Design review
 The numtank VCO is a complementary cross-coupled LC oscillator on SKY130
 thick-oxide devices, tuned in five sub-bands and aimed at 948 to 1396 MHz, the
 specification's stretch rows band_low and band_high, which the extracted core
-does not cover yet (925.12 to 1272.04 MHz at tt, Post-layout report, section
-Rows on the schematic and on the extracted core). Before any design work its
-plan was broken by working concrete cases through it at the worst corner, with
-real loads and parasitics. The table below lists each fault
-that was found, with its fix and the test or run that covers it.
+does not cover yet (936.73 to 1286.86 MHz at tt on the extracted core's sidewall
+stand-in, Post-layout report, section Rows on the schematic and on the extracted
+core). Before any design work
+its plan was broken by working concrete cases through it at the worst corner,
+with real loads and parasitics. The table below lists each fault that was found,
+with its fix and the test or run that covers it.
 
 Rows DR1 to DR12 are the faults of Design review of the architecture, and their
 fixes are part of numtank architecture (sections Design, Sign-off and Budgets)
@@ -46,13 +47,13 @@ has a layout.
      - high
      - The margin is set from the settling row and the Monte Carlo spread, never from the fault. One fault entry is written against settling, and it stays a listed miss if the final margin is above about 2.1.
      - ``narrow_pair`` fault entry, and a sizing test that prints the margin at W/3 at ss
-     - closed: 1.405 at ss in sub-band 4 with the pairs' output conductance counted (1.491 without it), from ``sizing::core_margin ss`` at the core's own R_p of 148.7 ohm, chosen from ``startup`` (52.5 ns at ss) and ``startup_mc`` (22.9 to 28.9 ns over 40 samples) before the bank moved into its cells (40.0 ns and 21.5 to 22.6 ns since), with 0.623 for the W/3 pair at the 3 mA it can carry. On the laid-out core the entries ``narrow_pair_settling`` and ``narrow_pair_amplitude`` of ``signoff run signoff/vco.toml`` catch the fault: the core does not start at ss in sub-band 4 (300 ns and 0 V), and sub-band 4 at ``vctrl_lo`` at tt is still growing at 300 ns.
+     - closed: 1.405 at ss in sub-band 4 with the pairs' output conductance counted (1.491 without it), from ``sizing::core_margin ss`` at the core's own R_p of 148.7 ohm, chosen from ``startup`` (52.5 ns at ss) and ``startup_mc`` (22.9 to 28.9 ns over 40 samples) before the bank moved into its cells (40.0 ns and 21.5 to 22.6 ns since), with 0.623 for the W/3 pair at the 3 mA it can carry. On the laid-out core the fault is caught on the sidewall stand-in at ss (row DR12).
    * - DR4
      - An open gate on the largest bank unit turns sub-band 4 into a copy of sub-band 3. fmin rises to 1012 to 1026 MHz and the range stays at 31.9 to 32.5 % with no overlap broken, so the fault fails no row.
      - high
      - ``band_step`` (each sub-band at least 30 MHz below the one above, at the top of the control range) joins the tuning-range rows. The fault opens unit 1's gate instead, with one entry against ``band_step`` and one against ``band_overlap`` that is a listed miss where the overlap margin hides it. The patched run must complete.
      - ``open_band_gate`` fault entries
-     - closed for band_step: on the laid-out core ``open_band_gate_step`` catches the fault with a step of 0.92 to 3.07 MHz between sub-bands 0 and 1. ``open_band_gate_overlap`` is not caught, because sub-bands 0 and 1 lie on top of each other and the least overlap stays at 51.45 MHz or more, and it is listed in ``signoff/pending`` with its figures. The floating gate sits at 0 V through ngspice's ``rshunt`` of 1e15 ohm, which moves no figure of the clean core
+     - open: ``open_band_gate_step`` is a ``tool:`` row in ``signoff/pending``, because the clean core's band runs stop on the kit junction's sidewall and signoff extract refuses the faulted layout, so no sidewall stand-in of it can be written. ``open_band_gate_overlap`` is not caught, because sub-bands 0 and 1 lie on top of each other, and it is listed in ``signoff/pending`` with its figures. The floating gate sits at 0 V through ngspice's ``rshunt`` of 1e15 ohm, which moves no figure of the clean core
    * - DR5
      - A coil that is mirror-symmetric about its ports can hold only whole turns, yet the plan drew the referenced 3.5-turn coil in that style.
      - high
@@ -94,19 +95,19 @@ has a layout.
      - high
      - Q = w R_b C_j (1 + C_j / C_MIM), with the resistor's own capacitance added. The resistor also puts about 3.3 kohm across the tank, about 5 % of its loss, and the sizing report names it.
      - ``varactor_ac`` ``q_error_pct`` at tt, ss and ff
-     - closed: the extracted varactor unit reads Q 69.3 at mid-control at tt against 67.97 from the formula (1.97 %), 1.57 % at ss and 2.62 % at ff. The drawn high_po bias resistor (l = 4.3 um) is 1268 ohm at tt, not 1 kohm, so Q is above the review's 53.6
+     - closed: on the extracted unit ``varactor_ac`` reads Q 19.49, 25.92 and 13.90 at mid-control at tt, ss and ff, within 0.054 % of the formula, which sums the 62 junctions and takes the unit's extracted wiring behind the MIM, across it and across the unit (Q = w R_b C_inner^2 (C_s + C_out) / C_s^2). The bias resistor of l = 1.0 um (508.2 ohm at tt) puts about 1.23 kohm across the tank, about 12 % of its loss at ss (Core sizing report, section Bank and varactor cells)
    * - DR12
      - A pair cut to a third has a margin of 0.68 at ss, so its envelope dies from 14.7 uV at 10.5 ns to 2.8e-14 V at the end of the run. A dying envelope settles at zero, and 90 % of a final value near zero is met at the kick, which passes the settling row. The plan's high-value tie also never reaches a floating gate, because that gate touches a device.
      - medium
      - The start-up post gives ``settle_ns`` the run's length whenever the envelope has not reached a steady oscillation, and prints the amplitude that it found. A dead, dying, still-growing or modulated envelope completes the run with these figures, while a missing or garbled waveform fails it. The narrow pair gets a second entry against amplitude at ss, and the open gate's level is ngspice's own.
      - the envelope tests ``dead``, ``dying-kick``, ``dying-slow``, ``slow-growing``, ``modulated`` and ``post-dead``, then the ``narrow_pair`` entries against settling and amplitude
-     - closed: a kick's response decaying to 1e-14 V prints ``settle_ns = 120.0`` and its amplitude (``dead``, ``post-dead``). On the laid-out core the narrow pair's runs at ss complete with 300 ns and 0 V, and ``narrow_pair_settling`` and ``narrow_pair_amplitude`` catch it. The open gate's level is ngspice's own, set by ``rshunt``
+     - closed: a kick's response decaying to 1e-14 V prints ``settle_ns = 120.0`` and its amplitude (``dead``, ``post-dead``). Signoff's entries ``narrow_pair_settling`` and ``narrow_pair_amplitude`` are ``tool:`` rows in ``signoff/pending``, because their rows fail without the fault where the start-up runs at tt and ff stop on the kit junction's sidewall. ``tests/standin_faults.test`` plants the narrow pair on the extracted core's sidewall stand-in, where amplitude and settling are missed at ss. The open gate's level is ngspice's own, set by ``rshunt``
    * - DR13
-     - Solid junctions tapped at their rings: 48.8 and 67.6 ohm anode paths stop the core.
+     - Solid junctions' anode paths (48.8, 67.6 ohm) stop the core.
      - high
-     - Striped junctions under 0.5 ohm
-     - ``tests/anode_path.test``
-     - open: the drawn comb unit ``varactor_comb`` reads 0.4651 ohm; lumped into the core with 108 tail units it holds every band, kvco and start-up row but range at ff (29.78 %); not yet in the bank
+     - Comb junctions under 0.5 ohm
+     - ``tests/anode_path.test``, ``tests/standin_rows.test``
+     - open: placed comb units read 0.4651 ohm. With them every row holds except ff range (29.695 %, sidewall stand-in, listed)
    * - R2-1
      - The coil model has no current-crowding term and R is compared only at DC. For the met4-shunted 28 um coil with 2 um gaps at ss the model gives 4 ohm and Q 7.4 at 948 MHz, but crowding (1 + 0.1 (f/fcrit)^2 with fcrit near 355 MHz, a factor of 1.7) gives 5.3 ohm and Q 5.6, so a simulated 0.7 V is about 0.53 V on silicon.
      - high

@@ -755,48 +755,126 @@ proc tank::switch_formula {path corner supply celsius r_on freq {wiring {}}} {
         c_on_wiring [expr {$c_on(wired) - $c_on(devices)}] c_off_wiring [expr {$c_off(wired) - $c_off(devices)}]]
 }
 
-# Returns the varactor's MIM, diode, bias resistor and the junction net behind the MIM
+# Returns the varactor's MIM, its junctions, the bias resistor and the nets on either side of the MIM
 proc tank::varactor_parts {cell} {
     set path [dict get $cell path]
     set found {}
-    foreach pattern {*cap_mim* *diode_* *res_*} role {mim diode resistor} {
+
+    # Find the lone MIM and bias resistor
+    foreach pattern {*cap_mim* *res_*} role {mim resistor} {
         set names [instances_of $cell $pattern]
         if {[llength $names] != 1} {
             refuse "$path holds [llength $names] instances of $pattern, a varactor unit holds one"
         }
         dict set found $role [lindex $names 0]
     }
-    set junction [lindex [dict get $cell instances [dict get $found mim] nodes] 1]
-    lassign [dict get $cell instances [dict get $found diode] nodes] anode cathode
-    if {$cathode ne $junction || $anode ne "vss"} {
-        refuse "$path: the diode must have its cathode on the MIM's bottom plate $junction and its anode on vss"
+    lassign [dict get $cell instances [dict get $found mim] nodes] top junction
+    if {$top ni [dict get $cell ports] || $top in {vss vctrl} || $top eq $junction} {
+        refuse "$path: the MIM must have its top plate on a port other than vss and vctrl"
     }
+
+    # Check every junction of the comb
+    set diodes [instances_of $cell *diode_*]
+    if {[llength $diodes] == 0} {
+        refuse "$path holds no instance of *diode_*, a varactor unit holds one or more"
+    }
+    foreach name $diodes {
+        lassign [dict get $cell instances $name nodes] anode cathode
+        if {$cathode ne $junction || $anode ne "vss"} {
+            refuse "$path: the diode $name must have its cathode on the MIM's bottom plate $junction and its anode on vss"
+        }
+    }
+
+    # Check the bias resistor
     set resistor [dict get $cell instances [dict get $found resistor] nodes]
     if {[lsearch -exact $resistor $junction] < 0 || "vctrl" ni $resistor} {
         refuse "$path: the bias resistor must join $junction to vctrl"
     }
+    dict set found diodes $diodes
+    dict set found top $top
     dict set found junction $junction
     return $found
 }
 
-# Formula of a varactor unit at freq: C and Q at each control voltage given, and Cmax/Cmin
-proc tank::varactor_formula {path corner celsius r_bias c_resistor controls freq} {
+# Sums a varactor unit's wiring capacitors {net net farads} by where the bench sees them: behind the
+# MIM beside the junctions, across the MIM, or across the whole unit. The nets vss, vctrl and the
+# simulator's ground 0 are all AC ground there.
+proc tank::varactor_wiring {cell parts wiring} {
+    set top [dict get $parts top]
+    set junction [dict get $parts junction]
+    set places [dict create {ground junction} behind {junction top} across {ground top} out]
+    set sums [dict create behind 0.0 across 0.0 out 0.0]
+    foreach branch [wiring_branches $cell $wiring] {
+        lassign $branch first second - farads
+
+        # Name each end by its side of the MIM
+        set ends {}
+        foreach net [list $first $second] {
+            if {$net eq $top} {
+                lappend ends top
+            } elseif {$net eq $junction} {
+                lappend ends junction
+            } elseif {$net in {vss vctrl 0}} {
+                lappend ends ground
+            } else {
+                refuse "[dict get $cell path]: the wiring capacitor on $first and $second reaches $net, which is neither plate of the MIM nor AC ground"
+            }
+        }
+
+        # Add it to its place, leaving out one with both ends on the same side
+        set key [lsort $ends]
+        if {[dict exists $places $key]} {
+            set place [dict get $places $key]
+            dict set sums $place [expr {[dict get $sums $place] + $farads}]
+        }
+    }
+    return $sums
+}
+
+# Formula of a varactor unit at freq: C and Q at each control voltage given, and Cmax/Cmin, with
+# wiring, a list of extra capacitors {net net farads} between the cell's nets
+proc tank::varactor_formula {path corner celsius r_bias c_resistor controls freq {wiring {}}} {
     set kit [kit $corner]
     set cell [read_cell $path]
     set parts [varactor_parts $cell]
+    set r_bias [number "R_b" $r_bias]
+    set c_resistor [number "the resistor's capacitance" $c_resistor]
+    if {$r_bias <= 0} {
+        refuse "R_b $r_bias ohm is not positive"
+    }
+    if {$c_resistor < 0} {
+        refuse "the resistor's capacitance $c_resistor F is negative"
+    }
     set omega [expr {2 * acos(-1) * $freq}]
     set c_mim [mim_capacitance $kit [dict get $cell instances [dict get $parts mim]]]
 
-    # The junction and the resistor's own capacitance sit behind the MIM, the resistor across them
-    set result [dict create c_mim $c_mim r_bias $r_bias c_resistor $c_resistor]
+    # Place the wiring around the MIM
+    set sums [varactor_wiring $cell $parts $wiring]
+    set c_coupling [expr {$c_mim + [dict get $sums across]}]
+    set c_out [dict get $sums out]
+
+    # Record the parts and the wiring
+    set result [dict create c_mim $c_mim c_coupling $c_coupling r_bias $r_bias c_resistor $c_resistor \
+        junctions [llength [dict get $parts diodes]] wiring_behind [dict get $sums behind] \
+        wiring_across [dict get $sums across] wiring_out $c_out]
     set values {}
     foreach volts $controls {
-        set c_junction [diode_junction $kit [dict get $cell instances [dict get $parts diode]] $volts $celsius]
-        set c_inner [expr {$c_junction + $c_resistor}]
-        set c_total [series $c_mim $c_inner]
+        # Sum the junctions of the comb
+        set c_junction 0.0
+        foreach name [dict get $parts diodes] {
+            set c_junction [expr {$c_junction + [diode_junction $kit [dict get $cell instances $name] $volts $celsius]}]
+        }
+
+        # Put the junctions, the resistor's own capacitance and the wiring beside them behind the MIM
+        set c_inner [expr {$c_junction + $c_resistor + [dict get $sums behind]}]
+        set c_series [series $c_coupling $c_inner]
+        set c_total [expr {$c_series + $c_out}]
         lappend values $c_total
-        dict lappend result points [dict create volts $volts c_junction $c_junction c_inner $c_inner c $c_total \
-            q [expr {$omega * $r_bias * $c_inner * (1 + $c_inner / $c_mim)}]]
+
+        # The bias resistor across C_inner acts at high Q as a series 1 / (w^2 R_b C_inner^2) behind
+        # the MIM. C_out adds susceptance without loss, so Q = w R_b C_inner^2 (C_s + C_out) / C_s^2.
+        set q [expr {$omega * $r_bias * $c_inner ** 2 * $c_total / $c_series ** 2}]
+        dict lappend result points [dict create volts $volts c_junction $c_junction c_inner $c_inner c $c_total q $q]
     }
     dict set result ratio [expr {[tcl::mathfunc::max {*}$values] / [tcl::mathfunc::min {*}$values]}]
     return $result

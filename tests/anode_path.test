@@ -170,21 +170,11 @@ test splice-shorted-network {the anode netlist with its resistance network short
 puts "running the core with the varactors' anode paths"
 
 # Runs one signoff bench at one corner on the anode netlist and returns
-# signoff's verdict on each named row, as it prints it
+# signoff's verdict on each named row
 proc anode_rows {bench corner rows} {
-    set out [file join $::anode_dir ${bench}_$corner]
-    lassign [command_status signoff sim [file join $::project signoff vco.toml] $bench --corner $corner \
-        -D netlist=$::anode_netlist --out $out] status output
+    set output [core_sim $::anode_netlist $bench $corner [file join $::anode_dir ${bench}_$corner]]
     puts [lindex [split $output \n] 0]
-    set verdicts {}
-    foreach row $rows {
-        if {![regexp -line "^row $row, (\[a-z \]+)\[:,\](.*)\$" $output - verdict rest]} {
-            error "signoff sim printed no row $row: $output"
-        }
-        puts "row $row at $corner on the anode netlist: $verdict$rest"
-        lappend verdicts $verdict
-    }
-    return $verdicts
+    row_verdicts $output $rows $corner "the anode netlist"
 }
 
 test anode-startup-ss {with the anode paths the core starts at ss and holds 0.6 V in time, sub-band 4 at vctrl_lo among the starts} -body {
@@ -199,23 +189,23 @@ test anode-kvco-ff {with the anode paths Kvco at ff is 20 to 80 MHz/V in every s
     anode_rows kvco ff kvco
 } -result met
 
-test anode-varactor-budget {each varactor's anode path in Magic's resistance extraction of the bank is under 0.5 ohm} -body {
+test anode-varactor-budget {each varactor's anode path in the bank, each unit its own resistance extraction, is under 0.5 ohm} -body {
     lassign [anode_run [file join $::project build extracted rc varactor_bank.spice] 0.5] status output
     puts [lindex [split $output \n] end]
-    set status
-} -result 0
+    list $status [llength [anode_values $output anode_ohm]]
+} -result {0 2}
 
-# Read the comb unit's paths once for both of its tests
-set comb_check [anode_run [file join $::project build extracted rc varactor_comb.spice] 0.5]
+# Read the unit's paths once for both of its tests
+set unit_check [anode_run [file join $::project build extracted rc varactor_unit.spice] 0.5]
 
-test anode-comb-budget {the comb unit's anode path in Magic's resistance extraction is under 0.5 ohm} -body {
-    lassign $::comb_check status output
+test anode-unit-budget {the varactor unit's anode path in Magic's resistance extraction is under 0.5 ohm} -body {
+    lassign $::unit_check status output
     puts [lindex [split $output \n] end]
     list $status [llength [anode_values $output anode_ohm]]
 } -result {0 1}
 
-test anode-comb-hand {the comb unit's anode path in Magic's network lies within 25 % of a hand count from its drawn sizes} -body {
-    # Sizes of cells/varactor_comb.tcl and numtank::comb_rule: 62 stripes
+test anode-unit-hand {the varactor unit's anode path in Magic's network lies within 25 % of a hand count from its drawn sizes} -body {
+    # Sizes of cells/varactor_unit.tcl and numtank::comb_rule: 62 stripes
     # of 1.5 by 48 um, 0.27 um from each P+ strip, 63 tap fingers of 0.29 um
     # met1 about 48.3 um long, and a 10 um strap of met1, met2 and met3 along
     # 137.3 um with vss labelled at its middle
@@ -225,9 +215,9 @@ test anode-comb-hand {the comb unit's anode path in Magic's network lies within 
     set stack [expr {1.0 / (1 / 0.125 + 1 / 0.125 + 1 / 0.047)}]
     set strap [expr {$stack * (137.3 / 2.0) / 10.0 / 3.0 / 2.0 + $stack / acos(-1) * log(10.0 / 0.1)}]
     set hand [expr {$well + $fingers + $strap}]
-    lassign $::comb_check status output
+    lassign $::unit_check status output
     set magic [lindex [anode_values $output worst_anode_ohm] 0]
-    puts [format "comb unit anode path: Magic %.4f ohm, hand %.4f ohm (p-well %.4f, fingers %.4f, strap %.4f)" \
+    puts [format "varactor unit anode path: Magic %.4f ohm, hand %.4f ohm (p-well %.4f, fingers %.4f, strap %.4f)" \
         $magic $hand $well $fingers $strap]
     expr {$magic > 0.75 * $hand && $magic < 1.25 * $hand}
 } -result 1

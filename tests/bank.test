@@ -58,6 +58,14 @@ proc bank_write {folder name text} {
     close $handle
 }
 
+# Read a text file
+proc bank_read {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
 # Make an empty run folder
 proc bank_folder {name} {
     set folder [file join $::bank_dir $name]
@@ -161,17 +169,17 @@ test bank-hand-off-switch {the off switch's drain junction and overlap at 3.3 V 
         [bank_within "source overlap, the same card" [tank::mos_overlap $element s -3.3] 113.966e-15 0.01]
 } -result {1 1 1}
 
-test bank-hand-varactor {the varactor's junction and Q at 1.65 V and tt worked by hand} -body {
-    # Junction: 7056 um2 * 1.35 fF/um2 * (1 + 1.65 / 0.729) ** -0.44
-    # + 336 um * 0.036001 fF/um * (1 + 1.65 / 0.2) ** -0.0009 = 5.67289 pF.
-    # MIM: 2 fF/um2 * 100.15 um squared = 20.060045 pF. With 1 kohm and no resistor
-    # capacitance, Q = 7.363893e9 * 1000 * 5.67289e-12 * (1 + 5.67289 / 20.060045) = 53.588.
+test bank-hand-varactor {the comb's junctions and Q at 1.65 V and tt worked by hand} -body {
+    # One stripe: 72 um2 * 1.35 fF/um2 * (1 + 1.65 / 0.729) ** -0.44
+    # + 99 um * 0.036001 fF/um * (1 + 1.65 / 0.2) ** -0.0009 = 61.32038 fF, and 62 stripes 3.801864 pF.
+    # MIM: 2 fF/um2 * 150.15 um * 149.46 um = 44.882838 pF. With 1 kohm and no resistor
+    # capacitance, Q = 7.363893e9 * 1000 * 3.801864e-12 * (1 + 3.801864 / 44.882838) = 30.3680.
     set formula [tank::varactor_formula [file join $bank_cells varactor_unit.spice] tt 27 1000.0 0.0 {1.65} $bank_centre]
     set point [lindex [dict get $formula points] 0]
-    list [bank_within "junction at 1.65 V" [dict get $point c_junction] 5.67289e-12 0.01] \
-        [bank_within "coupling MIM" [dict get $formula c_mim] 20.060045e-12 0.001] \
-        [bank_within "Q at 1 kohm" [dict get $point q] 53.588 0.01]
-} -result {1 1 1}
+    list [dict get $formula junctions] [bank_within "62 junctions at 1.65 V" [dict get $point c_junction] 3.801864e-12 0.01] \
+        [bank_within "coupling MIM" [dict get $formula c_mim] 44.882838e-12 0.001] \
+        [bank_within "Q at 1 kohm" [dict get $point q] 30.3680 0.01]
+} -result {62 1 1 1}
 
 test bank-hand-varactor-ratio {Cmax/Cmin is the series C at 0.3 V over that at 3.0 V, whichever order} -body {
     set forward [tank::varactor_formula [file join $bank_cells varactor_unit.spice] tt 27 1000.0 0.0 {0.3 3.0} $bank_centre]
@@ -276,6 +284,132 @@ test bank-wiring-refused {a wiring capacitor on an unknown net, negative, or not
     puts "bank: R_on 0, $message"
     lappend result $status
 } -result {1 1 1 1 1}
+
+puts "bank: junctions and wiring in the varactor formula"
+
+set bank_pair [file join $::project tests cases varactor_wiring pair.spice]
+
+# Write a varactor case cell after a string map on the two-junction case, returning its path
+proc bank_pair_cell {name map} {
+    set folder [bank_folder pair_$name]
+    bank_write $folder varactor_unit.spice [string map $map [bank_read $::bank_pair]]
+    return [file join $folder varactor_unit.spice]
+}
+
+# Give the formula's first point at 1.65 V, 1 kohm and no resistor capacitance
+proc bank_varactor_point {path {wiring {}}} {
+    set formula [tank::varactor_formula $path tt 27 1000.0 0.0 {1.65} $::bank_centre $wiring]
+    return [lindex [dict get $formula points] 0]
+}
+
+test bank-varactor-junctions {every junction of a unit counts, one alone or two unequal ones} -body {
+    # The solid junction of 7056 um2 and 336 um gives 5.672886 pF at 1.65 V, the stripe of 72 um2
+    # and 99 um 61.32038 fF, so the pair sums to 5.734207 pF.
+    set pair [bank_varactor_point $bank_pair]
+    set solid [bank_varactor_point [bank_pair_cell solid [list "XD2 vss k sky130_fd_pr__diode_pw2nd_05v5 area=72 perim=99\n" ""]]]
+    set stripe [bank_varactor_point [bank_pair_cell stripe [list "XD1 vss k sky130_fd_pr__diode_pw2nd_05v5 area=7056 perim=336\n" ""]]]
+    list [bank_within "the pair at 1.65 V" [dict get $pair c_junction] 5.734207e-12 0.01] \
+        [bank_within "the solid junction alone" [dict get $solid c_junction] 5.672886e-12 0.01] \
+        [bank_within "the stripe alone" [dict get $stripe c_junction] 61.32038e-15 0.01]
+} -result {1 1 1}
+
+test bank-varactor-parts-refused {a junction off vss or off the MIM's plate, or a unit without its parts, is refused} -body {
+    set result {}
+    foreach {name map pattern} {
+        anode_vctrl {"XD2 vss k" "XD2 vctrl k"} {the diode xd2 must have its cathode on the MIM's bottom plate k and its anode on vss}
+        anode_plate {"XD1 vss k" "XD1 k k"} {the diode xd1 must have its cathode}
+        reversed {"XD2 vss k" "XD2 k vss"} {the diode xd2 must have its cathode}
+        cathode_out {"XD1 vss k" "XD1 vss out"} {the diode xd1 must have its cathode}
+        two_mims {"XR k" "XC2 out k sky130_fd_pr__cap_mim_m3_1 w=10 l=10\nXR k"} {holds 2 instances of \*cap_mim\*}
+        no_resistor {"XR k vctrl vss sky130_fd_pr__res_high_po_1p41 l=1.0\n" ""} {holds 0 instances of \*res_\*}
+        resistor_off {"XR k vctrl vss" "XR k vss vss"} {the bias resistor must join k to vctrl}
+        mim_on_vss {"XC out k" "XC vss k"} {the MIM must have its top plate on a port other than vss and vctrl}
+    } {
+        set status [catch {bank_varactor_point [bank_pair_cell $name $map]} message]
+        puts "bank: varactor case $name, $message"
+        lappend result $status [regexp $pattern $message]
+    }
+
+    # Take away every junction
+    set status [catch {bank_varactor_point [bank_pair_cell none [list \
+        "XD1 vss k sky130_fd_pr__diode_pw2nd_05v5 area=7056 perim=336\n" "" \
+        "XD2 vss k sky130_fd_pr__diode_pw2nd_05v5 area=72 perim=99\n" ""]]} message]
+    puts "bank: varactor case none, $message"
+    lappend result $status [regexp {holds no instance of \*diode_\*, a varactor unit holds one or more} $message]
+} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
+
+test bank-varactor-wiring-none {no wiring, or wiring only between grounds or on one net, leaves the series formula} -body {
+    # With J the junctions and M the MIM, C = M J / (M + J) and Q = w R_b J (1 + J / M)
+    set path [file join $bank_cells varactor_unit.spice]
+    set plain [tank::varactor_formula $path tt 27 1000.0 0.0 {1.65} $bank_centre]
+    set point [lindex [dict get $plain points] 0]
+    set junction [dict get $point c_junction]
+    set mim [dict get $plain c_mim]
+    set omega [expr {2 * acos(-1) * $bank_centre}]
+    set grounds [bank_varactor_point $path {{vctrl vss 10e-15} {0 vctrl 5e-15} {k k 3e-15} {out out 2e-15}}]
+    list [expr {[bank_relative [dict get $point c] [tank::series $mim $junction]] < 1e-12}] \
+        [expr {[bank_relative [dict get $point q] [expr {$omega * 1000 * $junction * (1 + $junction / $mim)}]] < 1e-12}] \
+        [dict get $plain wiring_behind] [dict get $plain wiring_across] [dict get $plain wiring_out] \
+        [expr {[dict get $grounds c] == [dict get $point c] && [dict get $grounds q] == [dict get $point q]}]
+} -result {1 1 0.0 0.0 0.0 1}
+
+test bank-varactor-wiring-hand {1 pF behind the MIM, across it or across the unit each moves C and Q as worked by hand} -body {
+    # The comb at 1.65 V, 1 kohm and no resistor capacitance: J = 3801.8636 fF, M = 44882.838 fF,
+    # C = M J / (M + J) = 3504.9702 fF and Q = 30.3680.
+    #   behind, k to vss: C_inner = 4801.8636 fF, C = 44882.838 * 4801.8636 / 49684.7016 = 4337.7792 fF,
+    #     Q = 7.363893e9 * 1000 * 4.8018636e-12 * (1 + 4801.8636 / 44882.838) = 39.1435
+    #   across, out to k: C_m = 45882.838 fF, C = 45882.838 * 3801.8636 / 49684.7016 = 3510.9457 fF,
+    #     Q = 7.363893e9 * 1000 * 3.8018636e-12 * (1 + 3801.8636 / 45882.838) = 30.3163
+    #   across the unit, out to vss: C = 3504.9702 + 1000 = 4504.9702 fF,
+    #     Q = 30.3680 * 4504.9702 / 3504.9702 = 39.0323
+    set path [file join $bank_cells varactor_unit.spice]
+    set result {}
+    foreach {label wiring c q} {
+        "behind, k to vss" {{k vss 1e-12}} 4337.7792 39.1435
+        "behind, vctrl to k" {{vctrl k 1e-12}} 4337.7792 39.1435
+        "across, out to k" {{out k 1e-12}} 3510.9457 30.3163
+        "across, k to out" {{k out 1e-12}} 3510.9457 30.3163
+        "across the unit, out to vss" {{out vss 1e-12}} 4504.9702 39.0323
+        "across the unit, the simulator's ground to out" {{0 out 1e-12}} 4504.9702 39.0323
+    } {
+        set point [bank_varactor_point $path $wiring]
+        lappend result [bank_within "C with 1 pF $label" [dict get $point c] [expr {$c * 1e-15}] 1e-5] \
+            [bank_within "Q with 1 pF $label" [dict get $point q] $q 1e-4]
+    }
+    set result
+} -result {1 1 1 1 1 1 1 1 1 1 1 1}
+
+test bank-varactor-wiring-refused {a wiring capacitor on an unknown net, negative, or not a triple, or a bad R_b, is refused} -body {
+    set path [file join $bank_cells varactor_unit.spice]
+    set result {}
+    foreach {wiring pattern} {
+        {{k a_n3_7# 1e-15}} {has no net 'a_n3_7#' for the wiring capacitor}
+        {{k vss -1e-15}} {is negative}
+        {{k vss}} {is not \{net net farads\}}
+        {{k vss 4.2x}} {'4.2x' is not a number}
+    } {
+        set status [catch {bank_varactor_point $path $wiring} message]
+        puts "bank: varactor wiring $wiring, $message"
+        lappend result $status [regexp $pattern $message]
+    }
+
+    # Refuse a net of the cell that is neither plate of the MIM nor AC ground
+    set status [catch {bank_varactor_point [bank_pair_cell body {"XR k vctrl vss" "XR k vctrl body"}] {{k body 1e-15}}} message]
+    puts "bank: varactor wiring to the resistor's body, $message"
+    lappend result $status [regexp {reaches body, which is neither plate of the MIM nor AC ground} $message]
+
+    # Refuse a bad R_b or resistor capacitance
+    foreach {r_bias c_resistor pattern} {
+        0 0 {R_b 0.0 ohm is not positive}
+        1000 -1e-15 {capacitance -1e-15 F is negative}
+        1k2 0 {'1k2' is not a number}
+    } {
+        set status [catch {tank::varactor_formula $path tt 27 $r_bias $c_resistor {1.65} $bank_centre} message]
+        puts "bank: R_b $r_bias and $c_resistor F, $message"
+        lappend result $status [regexp $pattern $message]
+    }
+    set result
+} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
 
 puts "bank: switch post on written .ac files"
 
@@ -386,14 +520,6 @@ puts "bank: switch post on written netlists"
 
 set bank_wiring_case [file join $::project tests cases bank_wiring cells.spice]
 
-# Read a text file
-proc bank_read {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 # Fill a switch folder whose netlist is the wiring case after a string map
 proc bank_wiring_folder {name map} {
     set folder [bank_switch_folder $name]
@@ -472,10 +598,12 @@ test bank-switch-netlist-refused {capacitor lines that cannot be read or mapped 
 
 puts "bank: varactor post on written .ac files"
 
-# Fill a varactor run folder: each point's formula C times its c_factor, and at mid-control the formula's Q times q_factor
-proc bank_varactor_folder {name {q_factor 1} {c_factors {lo 1 mid 1 hi 1}}} {
+# Fill a varactor run folder: each point's formula C times its c_factor, and at mid-control the
+# formula's Q times q_factor, with the schematics' netlist unless a netlist file is given
+proc bank_varactor_folder {name {q_factor 1} {c_factors {lo 1 mid 1 hi 1}} {netlist ""} {formula ""}} {
+    if {$formula eq ""} { set formula $::bank_varactor }
     set folder [bank_folder $name]
-    foreach point {lo mid hi} entry [dict get $::bank_varactor points] {
+    foreach point {lo mid hi} entry [dict get $formula points] {
         set c [expr {[dict get $entry c] * [dict get $c_factors $point]}]
         set q [expr {[dict get $entry q] * ($point eq "mid" ? $q_factor : 1)}]
         set text ""
@@ -486,14 +614,17 @@ proc bank_varactor_folder {name {q_factor 1} {c_factors {lo 1 mid 1 hi 1}}} {
         }
         bank_write $folder varactor_$point $text
     }
+    bank_netlist $folder $netlist
     return $folder
 }
 
-test bank-varactor-exact {.ac files at the formula give errors near zero} -body {
+test bank-varactor-exact {.ac files at the formula give errors near zero, and the schematics no wiring} -body {
     lassign [bank_post varactor_ac_post.tcl [bank_varactor_folder exact]] status output
     list $status [expr {[bank_values $output q_error_pct] < 0.01}] [expr {[bank_values $output ratio_error_pct] < 0.01}] \
-        [bank_within "varactor Q at mid-control" [bank_values $output q_mid] [dict get [lindex [dict get $bank_varactor points] 1] q] 0.01]
-} -result {0 1 1 1}
+        [bank_within "varactor Q at mid-control" [bank_values $output q_mid] [dict get [lindex [dict get $bank_varactor points] 1] q] 0.01] \
+        [concat [bank_values $output wiring_behind_ff] [bank_values $output wiring_across_ff] [bank_values $output wiring_out_ff]] \
+        [regexp -line {^varactor_unit wiring from cells.spice: 0 capacitors, 0.00 fF behind C_MIM} $output]
+} -result {0 1 1 1 {0.00 0.00 0.00} 1}
 
 test bank-varactor-past-limit {Q and Cmax/Cmin 25.1 % either side of the formula print past the limit, 24.9 % inside} -body {
     set result {}
@@ -545,8 +676,63 @@ test bank-varactor-no-control {a run without its control voltage fails} -body {
     list $status [llength [bank_values $output q_error_pct]] [regexp {SIGNOFF_VCTRL_MID is not set} $output]
 } -result {1 0 1}
 
-# Write a bench deck as signoff assembles it at tt on the case cells
-proc bank_deck {name bench} {
+puts "bank: varactor post on written netlists"
+
+set bank_varactor_wiring_case [file join $::project tests cases varactor_wiring cells.spice]
+set bank_varactor_wiring [list {k out 1.9e-12} {k vctrl 1e-13} {vss k 800e-15} {out vctrl 5e-15} {out vss 1.5e-14} {vctrl vss 8.85457e-15}]
+set bank_varactor_wired [tank::varactor_formula [file join $bank_cells varactor_unit.spice] tt 27 $bank_r_bias $bank_c_resistor \
+    {0.3 1.65 3.0} $bank_centre $bank_varactor_wiring]
+
+# Fill a varactor folder at the wired formula whose netlist is the wiring case after a string map
+proc bank_varactor_wiring_folder {name map} {
+    set folder [bank_varactor_folder $name 1 {lo 1 mid 1 hi 1} "" $::bank_varactor_wired]
+    bank_write $folder cells.spice [string map $map [bank_read $::bank_varactor_wiring_case]]
+    return $folder
+}
+
+test bank-varactor-wiring {the wiring case's capacitors reach the formula in their places and print} -body {
+    lassign [bank_post varactor_ac_post.tcl [bank_varactor_wiring_folder wiring {}]] status output
+    set line [lindex [regexp -all -inline -line {^varactor_unit wiring .*$} $output] 0]
+    puts "bank: $line"
+    list $status [expr {[bank_values $output q_error_pct] < 0.01}] [expr {[bank_values $output ratio_error_pct] < 0.01}] \
+        [bank_values $output wiring_behind_ff] [bank_values $output wiring_across_ff] [bank_values $output wiring_out_ff] \
+        [regexp {^varactor_unit wiring from cells.spice: 6 capacitors, 900.00 fF behind C_MIM, 1900.00 fF across it and 20.00 fF across the unit$} $line]
+} -result {0 1 1 900.00 1900.00 20.00 1}
+
+test bank-varactor-wiring-ignored {the plain formula against the wiring case puts the wiring in the errors} -body {
+    lassign [bank_post varactor_ac_post.tcl [bank_varactor_folder wiring_plain 1 {lo 1 mid 1 hi 1} $bank_varactor_wiring_case]] status output
+    set q [bank_values $output q_error_pct]
+    set ratio [bank_values $output ratio_error_pct]
+    puts "bank: varactor against the wiring case, q_error_pct $q, ratio_error_pct $ratio"
+    list $status [expr {$q > 1}] [expr {$ratio > 1}]
+} -result {0 1 1}
+
+test bank-varactor-netlist-missing {a run without its netlist of cells fails and prints no figure} -body {
+    set folder [bank_varactor_folder netlist_missing]
+    file delete [file join $folder cells.spice]
+    lassign [bank_post varactor_ac_post.tcl $folder] status output
+    list $status [llength [bank_values $output q_error_pct]] [regexp {no netlist \S+cells.spice of the simulated cells} $output]
+} -result {1 0 1}
+
+test bank-varactor-netlist-refused {capacitor lines that cannot be read or mapped fail and print no figure} -body {
+    set result {}
+    foreach {name map pattern} {
+        unknown_net {"Cw1 k vctrl" "Cw1 a_n3_7# vctrl"} {varactor_unit: cw1 sits on net 'a_n3_7#', which is none of the schematic's nets}
+        garbled {"800fF" "8.0e-1x3"} {varactor_unit: cw2 holds '8.0e-1x3', which is not a capacitance}
+        negative {"1.9p" "-1.9p"} {varactor_unit: cw0 is negative}
+        short {"Cw0 k out 1.9p" "Cw0 k out"} {varactor_unit: 'Cw0 k out' is not a capacitor}
+        no_unit {".subckt varactor_unit" ".subckt varactor_comb"} {holds no subcircuit varactor_unit}
+        unended {".ends varactor_unit" ""} {ends inside varactor_unit, with no .ends}
+    } {
+        lassign [bank_post varactor_ac_post.tcl [bank_varactor_wiring_folder netlist_$name $map]] status output
+        puts "bank: varactor netlist $name, status $status, [lindex [regexp -inline -line {^tank: .*$} $output] 0]"
+        lappend result $status [llength [bank_values $output q_error_pct]] [regexp $pattern $output]
+    }
+    set result
+} -result {1 0 1 1 0 1 1 0 1 1 0 1 1 0 1 1 0 1}
+
+# Write a bench deck as signoff assembles it at tt on the case cells, or on a netlist file given
+proc bank_deck {name bench {netlist ""}} {
     set handle [open [file join $::project benches $bench.sp] r]
     set text [read $handle]
     close $handle
@@ -561,7 +747,7 @@ proc bank_deck {name bench} {
     lappend lines ".include cells.spice"
     lappend lines [join [lrange [split $text \n] 1 end] \n]
     set folder [bank_folder $name]
-    bank_netlist $folder
+    bank_netlist $folder $netlist
     bank_write $folder run.sp [join $lines \n]
     bank_write $folder .spiceinit "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n"
     return $folder
@@ -604,5 +790,23 @@ test bank-deck-varactor {the varactor deck's .ac run agrees with the formula wit
     foreach line [regexp -all -inline -line {^varactor_unit formula.*$} $output] { puts "bank: $line" }
     list $status [expr {[bank_values $output q_error_pct] < 1}] [expr {[bank_values $output ratio_error_pct] < 1}]
 } -result {0 1 1}
+
+test bank-deck-varactor-wiring {the varactor deck with the wiring case spliced into the unit agrees with the formula within 1 %} -body {
+    # Splice the case's capacitor statements in before the unit's .ends
+    set case [bank_read $bank_varactor_wiring_case]
+    regexp {\.subckt varactor_unit[^\n]*\n(.*)\.ends varactor_unit} $case - capacitors
+    set text "* The cells of bench varactor_ac with the wiring case\n"
+    append text [string map [list "\n.ends" "\n$capacitors.ends"] [bank_read [file join $bank_cells varactor_unit.spice]]]
+    set netlist [file join [bank_folder deck_wiring_netlist] cells.spice]
+    bank_write [file dirname $netlist] cells.spice $text
+
+    set folder [bank_deck deck_varactor_wiring varactor_ac $netlist]
+    bank_spice $folder
+    lassign [bank_post varactor_ac_post.tcl $folder] status output
+    foreach line [regexp -all -inline -line {^varactor_unit (wiring|formula).*$} $output] { puts "bank: $line" }
+    puts "bank: q_error_pct [bank_values $output q_error_pct], ratio_error_pct [bank_values $output ratio_error_pct]"
+    list $status [bank_values $output wiring_across_ff] [expr {[bank_values $output q_error_pct] < 1}] \
+        [expr {[bank_values $output ratio_error_pct] < 1}]
+} -result {0 1900.00 1 1}
 
 cleanupTests

@@ -21,12 +21,14 @@ if {[llength $crossing_options] != 2} {
 set crossing_options [lindex $crossing_options 1]
 
 # Gives the start-up run's frequency in MHz over its last 30 ns, for one
-# corner, sub-band and control point, on the merged extracted core
+# corner, sub-band and control point, on the merged extracted core with each
+# junction's sidewall as its capacitance. On the kit's sidewall ngspice stops
+# at vctrl_lo.
 proc crossing_mhz {corner band point} {
     set bench [sizing::bench_netlist [file join $::project benches startup.sp]]
     set locked [sizing::locked_corner [file join $::project signoff vco.limits.toml] $corner]
     set vctrl [dict get $locked params [expr {$point eq "lo" ? "vctrl_lo" : "vctrl_hi"}]]
-    set includes [list [file join $::project build models coil.spice] [file join $::project build extracted vco_core_merged.spice]]
+    set includes [list [file join $::project build models coil.spice] [file join $::project build extracted vco_core_merged_standin.spice]]
     set folder [file join $::crossings_dir ${corner}_${band}_$point]
     file mkdir $folder
     set handle [open [file join $folder run.sp] w]

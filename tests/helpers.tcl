@@ -70,3 +70,38 @@ proc tank_admittance {work name netlist} {
         [dict get $values c_pf] [dict get $values r_ohm]]
     return [list [dict get $values c_pf] [dict get $values r_ohm]]
 }
+
+# Runs signoff's benches at one corner on a netlist of the core, from the
+# project's root or from a copy's, and returns what it printed. signoff sim
+# exits with 1 when a row is not met; any other failure is an error.
+proc core_sim {netlist benches corner out {root ""}} {
+    if {$root eq ""} {
+        set root $::project
+    }
+    set here [pwd]
+    cd $root
+    try {
+        lassign [command_status signoff sim [file join $root signoff vco.toml] {*}$benches --corner $corner \
+            -D netlist=$netlist --out $out] status output
+    } finally {
+        cd $here
+    }
+    if {$status ni {0 1}} {
+        error "signoff sim of $benches at $corner on $netlist exited with $status: $output"
+    }
+    return $output
+}
+
+# Returns signoff's verdict on each named row, as it printed it, and prints
+# each row with its figures
+proc row_verdicts {output rows corner label} {
+    set verdicts {}
+    foreach row $rows {
+        if {![regexp -line "^row $row, (\[a-z \]+)\[:,\](.*)\$" $output - verdict rest]} {
+            error "signoff sim printed no row $row: $output"
+        }
+        puts "row $row at $corner on $label: $verdict$rest"
+        lappend verdicts $verdict
+    }
+    return $verdicts
+}

@@ -14,6 +14,11 @@ source [file join $::project benches tuning.tcl]
 set lc_model [file join $::project build models coil.spice]
 set lc_freq 950e6
 
+# Read the junctions of the varactor unit's schematic
+set handle [open [file join $::project cells varactor_unit.spice]]
+set lc_junctions [lmap {all name} [regexp -all -inline -line {^(XD\d+) vss k } [read $handle]] {string tolower $name}]
+close $handle
+
 proc lc_fingers {path} {
     set pair [sizing::pair_fingers $path]
     set first {}
@@ -46,7 +51,9 @@ proc lc_deck {} {
     }
     foreach side {xp xn} {
         lappend names "@c.xdut.xv.$side.xc.c1\[capacitance\]"
-        lappend names "@d.xdut.xv.$side.xd.dsky130_fd_pr__diode_pw2nd_05v5\[cd\]"
+        foreach junction $::lc_junctions {
+            lappend names "@d.xdut.xv.$side.$junction.dsky130_fd_pr__diode_pw2nd_05v5\[cd\]"
+        }
     }
     foreach {pair path} [list xn cells/core_pair_n.spice xp cells/core_pair_p.spice] {
         set fingers [lc_fingers [file join $::project $path]]
@@ -67,7 +74,7 @@ proc lc_value {values name} {
     return [dict get $values $name]
 }
 
-puts "lc sum: core at tt, sub-band 4, vctrl 0.3 V, $lc_freq Hz"
+puts "lc sum: core at tt, sub-band 4, vctrl 0.3 V, $lc_freq Hz, [llength $lc_junctions] junctions a varactor unit"
 
 test lc-sum-tt {C from Im(Y)/w with the branch taken out lies within 10 % of the device sum} -body {
     set values [sizing::spice_values [sizing::spice_run [lc_deck]]]
@@ -99,7 +106,10 @@ test lc-sum-tt {C from Im(Y)/w with the branch taken out lies within 10 % of the
     set c_varactor 0.0
     foreach side {p n} {
         set c_mim [lc_value $values "@c.xdut.xv.x$side.xc.c1\[capacitance\]"]
-        set c_junction [lc_value $values "@d.xdut.xv.x$side.xd.dsky130_fd_pr__diode_pw2nd_05v5\[cd\]"]
+        set c_junction 0.0
+        foreach junction $::lc_junctions {
+            set c_junction [expr {$c_junction + [lc_value $values "@d.xdut.xv.x$side.$junction.dsky130_fd_pr__diode_pw2nd_05v5\[cd\]"]}]
+        }
         set c_varactor [expr {$c_varactor + 0.25 / (1.0 / $c_mim + 1.0 / $c_junction)}]
     }
 

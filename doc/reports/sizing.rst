@@ -23,19 +23,22 @@ bank unit k       two cap_mim_m3_1 squares of 25.4, 24.9, 24.5 and 23.95 um (uni
                   a 400 um series switch (20 fingers of 20/0.5 um), two 5/0.5 um shunts from
                   the plates to vss, 114 kohm xhigh_po bias resistors to the inverted select,
                   and a two-inverter gate driver
-varactor          two diode_pw2nd_05v5 of 84 by 84 um (7056 um2, 336 um perimeter), each
-                  behind a 100 by 100 um cap_mim_m3_1 and biased from vctrl through a
-                  high_po resistor of 1.41 by 4.3 um (1268 ohm at tt, 1470 at ss, 1069 at ff)
+varactor          two units, one on each tank node, each a comb of 62 diode_pw2nd_05v5 stripes
+                  of 1.5 by 48 um (4464 um2 and 6138 um of perimeter a unit) behind a
+                  150 by 149.31 um cap_mim_m3_1, biased from vctrl through a high_po
+                  resistor of 1.41 by 1.0 um (508.2 ohm at tt, 582.2 at ss, 434.4 at ff)
 ================  ============================================================================
 
 Each bank unit's shunts hold the capacitor plates at ground while its switch is on. Without
 them the plates float at the tank's common mode, about 1.7 V, where the series switch has
 little gate drive. The varactor's bias resistor is small, so that its inner node follows
-vctrl with a time constant near 35 ns (1.27 kohm against about 27 pF) instead of several
-microseconds. The resistor was meant as 1 kohm, but the kit's model of the 4.3 um body with its
-two heads reads 1268 ohm at tt (``varactor_ac`` of ``signoff run signoff/bank.toml``). The junction is drawn as one square,
-because with a long, thin junction the transient stopped at 0.1 V of forward bias on the
-negative peaks at ``vctrl_lo`` (see Simulation notes).
+vctrl with a time constant near 26 ns instead of several microseconds. The resistor charges
+the MIM with its wiring (46.8 pF) and the 4.7 pF behind it in parallel, about 51 pF in all at
+tt and mid-control. Its 1.0 um length comes from section Varactor budget, and its values in
+the table are those that ``varactor_ac`` of ``signoff run signoff/bank.toml`` reads. The
+junction is drawn as stripes with P+ tap beside each, because the p-well under a solid
+junction puts tens of ohms in the anode path (section Varactor budget). Where the stripes'
+sidewall stops ngspice, the core runs on a stand-in for it (section Simulation notes).
 
 The sizing study
 ----------------
@@ -141,7 +144,7 @@ because every added finger lowers the top of the band. An earlier margin of 1.57
 output conductance and took R_p as 152.0 ohm from the amplitude, which already holds the pairs'
 large-signal loss. A pair a third as wide cannot carry the core's 4.15 mA at ss above ground
 (``sizing::margin`` refuses it), and at the 3 mA that it can carry its margin is 0.62, so it does
-not start. The narrow-pair fault will therefore be caught once the core's layout exists.
+not start. The narrow-pair fault is therefore caught on the laid-out core (section What is left).
 
 Kvco and the band
 -----------------
@@ -290,19 +293,28 @@ startup_mc over 40 samples                 1.540 to 1.783 V,         1.545 to 1.
                                            22.9 to 28.9 ns           21.5 to 22.6 ns
 =========================================  ========================  ========================
 
-The drawn off-state junctions lower the top of the band by 1.2 % at tt, and every row still
-holds. The settle time fell because the units are no longer symmetric between outp and outn,
-so the supply ramp itself starts the oscillation with a larger differential step than the
-kick. In a copy of the ss deck with one end dummy moved from plate a to plate b the settle
+Both columns hold the solid varactor junction that the comb units replaced, and the rows with
+the comb units placed are in section Varactor budget. The drawn off-state junctions lower the
+top of the band by 1.2 % at tt, and every row still holds. The settle time fell because the
+units are no longer symmetric between outp and outn, so the supply ramp itself starts the
+oscillation with a larger differential step than the kick. In a copy of the ss deck with one end dummy moved from plate a to plate b the settle
 time is 43.2 ns, so the unequal plates account for part of the change. The start-up rows are
 therefore held with the drawn asymmetry, and the kick alone is no longer the worst start.
 
-The varactor's bias resistors also load the tank. At tt and mid-control ``varactor_ac`` reads
-Q 69.3 at 4.55 pF and 1172 MHz on the unit's capacitance-only extraction, with its anode tied
-to vss, which is about 2.07 kohm from each tank
-node to ground, or 4.1 kohm across the tank. Against the core's own R_p of 148.7 ohm at ss,
-the bias resistors carry about 3.6 % of the tank's loss (the design review, row DR11, puts it
-at about 3.3 kohm for a 1 kohm resistor).
+The varactor's bias resistors also load the tank. At tt and mid-control ``varactor_ac`` of
+``signoff run signoff/bank.toml`` reads Q 19.49 at 4.298 pF and 1172 MHz on the unit's
+capacitance-only extraction, with each anode tied to vss. That is about 616 ohm from each tank
+node to ground, or 1.23 kohm across the tank, close to the bias resistor itself because the MIM
+is about ten times the capacitance behind it. Against the core's own R_p of 148.7 ohm at ss,
+the bias resistors carry about 12 % of the tank's loss. The figures at every corner are in Bank
+datasheet, section varactor_unit.
+
+``tank::varactor_formula`` (``sizing/tank_formula.tcl``) gives Q and Cmax/Cmin within 0.054 %
+at every corner. It sums the 62 junctions and takes the unit's extracted wiring, 906.22 fF
+from the MIM's bottom plate to vss, 1896.43 fF across the MIM and 19.05 fF across the whole
+unit. With C_inner the junctions, the resistor and the wiring behind the MIM, C_m the MIM with
+the wiring across it, C_s their series value and C_out the wiring across the unit,
+Q = w R_b C_inner^2 (C_s + C_out) / C_s^2.
 
 Varactor budget
 ---------------
@@ -315,9 +327,10 @@ tap strips, each contacted along its length to a metal 1 finger. The stripes bri
 capacitance behind the coupling MIM in two ways. The kit's sidewall is 36.0 aF per um of
 perimeter at tt with a grading of 0.0009, so it does not tune, and the tap metal beside every
 stripe couples the cathode to vss. Arrays were drawn with the procedures, written to GDS and
-extracted by Magic with "c" for the cathode's capacitance to vss, with a MIM over the array as
-in the solid unit, and with "rc" for the anode path that ``checks/anode_path.tcl`` reads. Each figure
-is given per um2 of junction, so that it scales with the area A.
+extracted by Magic with "c" for the cathode's capacitance to vss, with a MIM over the array,
+and with "rc" for the anode path that ``checks/anode_path.tcl`` reads. Each figure
+is given per um2 of junction, so that it scales with the area A. The last row is the solid
+junction, tapped only at its ring, that the comb units replaced.
 
 ==================  ==========  ==========  ==========  ===============  ============  ===========
 stripes (um)        perimeter   tap metal   sidewall    anode path,      A for 0.5     fixed at
@@ -360,7 +373,7 @@ um row uses 197.3 aF/um2 and 0.5 ohm. The 1.0 um row uses 242.5 aF/um2, under th
 266.7, and 0.37 ohm, so it reads those stripes a little better than they are. The cathode path
 of these rows is 0.35 to 0.42 ohm. The last three rows use the figures of the drawn unit below,
 with 0.8 um tap fingers where marked, and its cathode capacitance less the 0.117 pF of the solid
-unit that the merged core already holds. A settle time of 300 ns is a start whose envelope was
+junction that the merged core then held. A settle time of 300 ns is a start whose envelope was
 still falling after 300 ns.
 
 ========  =====  ==========  =====  =============  ============  =============  ================  ============
@@ -410,25 +423,27 @@ with the FFT and LC estimates within 0.03 % and 1.73 %. Every binding row of the
 start-up benches thus holds at tt, ss and ff in that lumped core, while the mismatch rows were
 not run. A smaller junction frees range at ff and a larger MIM restores Kvco. The shorter bias
 resistor lets the cathode node follow vctrl fast enough behind the larger MIM that the start at
-ss settles, and the tail is held at 108 units by the current at ff.
+ss settles, and in that core the current at ff held the tail at 108 units. The placed core
+keeps the tail at 100 units (section Chosen design).
 
 That design needs 4000 um2 of 1.5 um comb stripes with an anode path of 0.5 ohm, while Magic
 reads 0.608 ohm on the bare array with its bus fed at the centre. Narrower stripes bring the
 path down but cost the range and Kvco at ff, which 1.3 um stripes already miss (29.88 % and
 19.72 MHz/V), and 1.0 um stripes more so.
 
-The drawn unit ``varactor_comb`` puts the comb beside the axis, stripes lying, with its anode bus
-under a 10 um strap of met1, met2 and met3 on the axis, where vss is labelled, and its cathode
-bus under the MIM's bottom plate, which reaches back over it with via1 and via2 in 1 um runs.
-The 150 um MIM lies beyond the cathode bus and not over the comb, and the 1 um bias resistor sits
-under the comb's cathode end. ``signoff run signoff/bank.toml`` passes its DRC, LVS and PEX, and
-``tests/anode_path.test`` reads its anode path in the "rc" extraction that signoff writes:
+The drawn unit ``varactor_unit`` puts the comb beside the axis, stripes lying, with its anode
+bus under a 10 um strap of met1, met2 and met3 on the axis, where vss is labelled, and its
+cathode bus under the MIM's bottom plate, which reaches back over it with via1 and via2 in 1 um
+runs. The 150 um MIM lies beyond the cathode bus and not over the comb, and the 1 um bias
+resistor sits under the comb's cathode end. ``signoff run signoff/bank.toml`` passes its DRC,
+LVS and PEX, and ``tests/anode_path.test`` reads its anode path in the "rc" extraction of the
+unit that ``make`` writes:
 
 =====================================  ============  ==========  ==========  ============
 unit                                   junction      anode path  cathode     cathode to
                                        (um2)         (ohm)       path (ohm)  vss (pF)
 =====================================  ============  ==========  ==========  ============
-``varactor_comb``, 0.29 um fingers     4464          0.4651      0.2240      0.906
+``varactor_unit``, 0.29 um fingers     4464          0.4651      0.2240      0.906
 0.8 um tap fingers                     4464          0.4054      0.2237      1.000
 0.8 um tap fingers, 42 um stripes      3906          0.4250      0.2243      0.918
 =====================================  ============  ==========  ==========  ============
@@ -438,18 +453,39 @@ variants were drawn from the same script with the sizes changed and are not kept
 hand from the drawn sizes, the unit's path is 0.5646 ohm: 0.3844 in the p-well, whose current
 spreads under each stripe to the P+ strips on both sides (4.4 kohm/sq, (w/6 + 0.27 um) / 2L a
 stripe), 0.1102 in the tap fingers, loaded along their length, and 0.0700 in the strap with the
-spreading at its label (``anode-comb-hand``). Magic's figure lies 18 % under the count. A strap
+spreading at its label (``anode-unit-hand``). Magic's figure lies 18 % under the count. A strap
 of 3.5 um instead of 10 um read 0.584 ohm on 3720 um2 of 1.5 by 40 um stripes, so the strap and
 its label carry much of the path.
 
 In the lumped core the drawn unit holds every binding row of the band, kvco and start-up benches
 at tt, ss and ff but the tuning range at ff, which is 29.78 % against 30 %. Its 40 mismatch
-samples at tt (``startup_mc``) read 1.396 to 1.550 V and settle in 23.5 to 24.7 ns. The 0.8 um tap fingers
-buy anode margin for 0.1 pF of cathode capacitance, which costs 0.3 % of range at ff, and 3906
-um2 brings the range to 29.97 % but Kvco at ff to 19.57 MHz/V. The unit is not yet placed in
-``varactor_bank``. Magic's "rc" extraction of two such units side by side puts each unit's 62
-anodes on one node instead of one node each, as it does for one unit alone, so the bank's anode
-path cannot be read the way the unit's is.
+samples at tt (``startup_mc``) read 1.396 to 1.550 V and settle in 23.5 to 24.7 ns. The 0.8 um
+tap fingers buy anode margin for 0.1 pF of cathode capacitance, which costs 0.3 % of range at
+ff, and 3906 um2 brings the range to 29.97 % but Kvco at ff to 19.57 MHz/V.
+
+``varactor_bank`` places two of these units mirrored about their shared vss strap, and
+``vco_core`` places the bank. The core's tank columns run past the combs on stacked met4 and
+met5 and reach each MIM's top plate on a 20 um tall met4 bridge, and vss is tied from the
+strap's met3 to the vss track. The core is 425.28 by 407.44 um (1.733e5 um2 by signoff's
+count). ``signoff run signoff/bank.toml`` passes the DRC and LVS of the bank, and
+``signoff run signoff/vco.toml --only drc,lvs`` those of the core.
+
+Magic's "rc" extraction of the bank whole puts the two units' anodes on one node, so the
+core's anode netlist (``build/extracted/vco_core_anode.spice``) takes the unit's own "rc"
+network in place of each placed copy's devices (``benches/splice_cell.tcl``). In that netlist
+each unit keeps the anode path of the table above, and half the path between the two anodes is
+the same, so every anode meets the 0.5 ohm budget (``anode-varactor-budget``).
+
+Post-layout report, section Rows on the schematic and on the extracted core, gives every row of
+the placed core on its capacitance-only extraction and with its anode paths, read on the
+sidewall stand-in where ngspice stops on the kit's sidewall (section Simulation notes). Every
+binding row holds there but the tuning range at ff, which is 29.695 % on the extracted core and
+29.646 % with the anode paths. It is the design item ``vco:spec:tuning_range`` in
+``signoff/pending`` and the listed miss ``standin-range-ff``. The same section gives three
+attempts in the drawn tank, with 5 um met4 bridges, 170 um MIMs and 108 tail units, of which
+none reached 30 % (29.703, 29.606 and 29.691 %). The lumped runs above had put the range at ff
+at 29.78 % with 108 tail units. The placed core keeps 100, because 108 units add no range in
+the drawn tank and bring the current at ff to 5.911 mA against 6 mA.
 
 Simulation notes
 ----------------
@@ -462,25 +498,25 @@ sidewall's depletion charge from the bottom junction's F1, so the charge steps t
 0.32 V times the sidewall capacitance. On 10000 um of perimeter a 0.2 V/ns ramp draws 72 uA
 before that point and -14.9 mA after it, with a peak of 0.23 A (``tests/junction_sidewall.test``,
 listed miss ``sidewall-ramp-forward``). A junction of 7056 um2 with no perimeter passes the same
-point smoothly. The junction is now one square of 7056 um2 with 336 um of perimeter, whose step
-the runs ride through. With a striped junction's perimeter in the merged core (7056 um2 and
-10820 um a side, stripes of 1.5 by 10 um) the band runs stopped at every ``vctrl_lo`` point at
-tt and ff with the options of ``signoff/vco.toml``. At tt they stopped there with ``trtol`` of 7,
-with gear, with ``itl4=100`` and with the default ``chgtol`` as well, and with ``trtol`` of 7 two
-of the five at ss stopped too. The lumped 4000 um2 comb of section Varactor budget, with its
-5533 um of perimeter a side left on the junctions, stops in the same way. Nine of the ten band
-transients stopped at each of tt, ss and ff, and the start-up runs at tt and ff, while the
-start-up at ss and the kvco runs at tt and ff ran through. Those kvco runs agree with the
-stand-in's within 0.04 % (23.244 and 20.153 MHz/V at least, against 23.25 and 20.16).
-``benches/sidewall_cap.tcl``
-writes a stand-in for such a netlist, in which each junction's perimeter is moved out of the
-kit instance into a capacitor of the kit's sidewall at the corner, 36.0 aF per um at tt. The
-kit's sidewall grading of 0.0009 makes that capacitance constant to 0.1 % over the control
-range, and the stand-in leaves out only the sidewall's forward current. With 10000 um of
-perimeter a side, the stand-in gives the core's tank at tt and mid-control within 0.01 %
-(``tests/sidewall_cap.test``). The ``startup`` bench runs its three cases one after the other,
-because three copies in one transient share its time step, and at tt the copy at
-``vctrl_lo`` then stopped at 95 ns.
+point smoothly. On the extracted core, with the combs' perimeter and the options of
+``signoff/vco.toml``, every band run at tt, ss and ff and the start-up runs at tt and ff stop on
+a time step too small at a varactor cathode. The kvco runs at every corner, the start-up at ss
+and the 40 mismatch samples at tt run through.
+
+``benches/sidewall_cap.tcl`` writes a stand-in for such a netlist, in which each junction's
+perimeter is moved out of the kit instance into a capacitor of the kit's sidewall, 36.0 aF per
+um at tt. For the netlists that signoff reads each capacitor holds its value at one corner, and
+for the schematics and the crossings it holds the kit's own expression, so that it follows the
+corner that the deck loads. ``make`` writes the stand-ins of the merged core and of the anode
+netlist at tt, ss and ff (``build/extracted/vco_core_merged_standin_tt.spice`` and the like) and
+a copy of the schematics in ``build/standin``, on which ``make schematic`` runs. The kit's
+sidewall grading of 0.0009 makes that capacitance constant to 0.1 % over the control range, and
+the stand-in leaves out only the sidewall's forward current. The merged core's stand-in gives
+its tank at tt and mid-control within 0.1 % with all 124 junctions moved
+(``sidewall-tank-second-simulation``), and a stand-in capacitor for 1000 um of perimeter,
+simulated at tt, ss and ff, gives the hand figure within 1e-4 (``sidewall-capacitor-corners``).
+The ``startup`` bench runs its three cases one after the other, because three copies in one
+transient share its time step, and at tt the copy at ``vctrl_lo`` then stopped at 95 ns.
 
 The option set was chosen from 140 start-up runs of the study at tt, ss, ff and the four
 crossings (``-corners "tt ss ff ss_cold ff_hot ss_low ff_high" -options OPTIONS``). These runs
@@ -507,8 +543,8 @@ without the gmin change. Neither option moves the start-up figures at ss in sub-
 ``vctrl_lo`` (0.839 V and 40.0 ns with no option, with either and with both). Trapezoidal steps at the
 default tolerance agree with ``reltol=1e-4`` within 0.12 % in frequency and 0.1 % in amplitude,
 while gear reads the band up to 0.7 % lower, because its damping also bends the frequency.
-Forward bias on the negative peaks still occurs at ``vctrl_lo``, so the extracted core must be
-checked for the same failure.
+Forward bias on the negative peaks still occurs at ``vctrl_lo``, and on the extracted core it
+stops the runs named at the start of this section.
 
 Crossings
 ---------
@@ -528,28 +564,37 @@ ss_low    955.5 to 1312.4   31.5       57.7                 47.9              1.
 ff_high   953.7 to 1422.7   39.5       41.1                 62.4              1.849                17.9                 5.580
 ========  ================  =========  ===================  ================  ===================  ===================  =================
 
-The table was renewed after the bank moved into its cells (section Bank and varactor cells),
-from ``make crossings JOBS=3`` on the schematic that ``cells/vco_core.spice`` now includes. All 80
-runs gave figures and settled, and every start-up, tuning and current row holds at every
-crossing in these runs. Kvco lies between 25.0 MHz/V (``ff_high``, sub-band 4) and 68.1 MHz/V
-(``ff_hot``, sub-band 0). The thinnest margins are the tuning range at ``ss_low`` (31.5 %) and,
-at ``ff_high``, the most current of 5.580 mA and the least Kvco of 25.0 MHz/V, just above the
-study's 24 MHz/V target. The crossings are not held in CI, they run on the schematic and not on
-the extracted core, and their frequencies come from the study's start-up runs.
+The table holds the solid varactor junction that the comb units replaced. It comes from
+``make crossings JOBS=3`` on the schematic after the bank moved into its cells (section Bank
+and varactor cells). All 80 runs gave figures and settled, and every start-up, tuning and
+current row holds at every crossing in these runs. Kvco lies between 25.0 MHz/V (``ff_high``,
+sub-band 4) and 68.1 MHz/V (``ff_hot``, sub-band 0). The thinnest margins are the tuning range at
+``ss_low`` (31.5 %) and, at ``ff_high``, the most current of 5.580 mA and the least Kvco of
+25.0 MHz/V, just above the study's 24 MHz/V target. These runs are not held in CI, and their
+frequencies come from the study's start-up runs.
+
+With the comb units placed, ``tests/crossings.test`` takes the tuning range at ``ss_low`` and
+``ff_hot`` from the start-up runs of sub-band 4 at ``vctrl_lo`` and sub-band 0 at ``vctrl_hi`` on
+the merged core's stand-in (section Simulation notes). It reads 28.88 % at ``ss_low`` (931.5 to
+1245.9 MHz) and 29.39 % at ``ff_hot`` (980.5 to 1318.4 MHz), both under 30 % and listed misses
+(``crossing-ss-low-range`` and ``crossing-ff-hot-range``).
 
 What is left
 ------------
 
-The core is drawn (``cells/vco_core.tcl``), and ``signoff run signoff/vco.toml`` holds every
-binding row on its extracted layout in CI (doc/reports/post_layout.rst), and ``make schematic``
-holds the same rows on the schematic. The narrow-pair fault is caught by the settling and
-amplitude rows and the open-band-gate fault by the step row, while the overlap row does not
-see the open gate. At two crossings of the specification's ranges, ss_low and ff_hot, the
-extracted core's tuning range is under 30 %. The varactor's anode path is the open design
-item ``rc:vco:vco_core``, and section Varactor budget gives the drawn comb unit that meets the
-anode budget and the re-planned tank in which it misses only the tuning range at ff. The Verilog-A model, and with it the
-``model_agreement`` row, is not built. The bank unit's Con/Coff and Q are compared with the
-hand formula in ``signoff run signoff/bank.toml`` (doc/datasheet_bank.rst). The study's figures
-in the sections above, except the crossings, predate the move of the bank into its cells, and
-the lever maps of section Attempts name text of the old ``cells/vco_core.spice``, so the study
-refuses them today.
+The core is drawn (``cells/vco_core.tcl``) with the comb varactor units and passes DRC and LVS.
+``signoff/pending`` holds the rows whose runs stop on the kit's sidewall as ``tool:`` rows, and ``tests/standin_rows.test`` runs them on the sidewall stand-in
+(section Varactor budget). The tuning range at ff is under 30 % and is the open design item
+``vco:spec:tuning_range``, and at the crossings ss_low and ff_hot the range is under 30 % as
+well (section Crossings).
+
+Signoff's two narrow-pair entries and its open-band-gate entry against the step row are
+``tool:`` rows in ``signoff/pending`` as well, because their rows already fail without the
+fault. ``tests/standin_faults.test`` plants the narrow pair on the stand-in, where amplitude and
+settling are missed at ss. The open gate's layout does not match its schematic, so no stand-in
+of that faulted core can be written, and the overlap row does not see the open gate. The
+Verilog-A model, and with it the ``model_agreement`` row, is not built. The bank unit's Con/Coff
+and Q are compared with the hand formula in ``signoff run signoff/bank.toml`` (Bank datasheet).
+The study's figures in the sections above, except the crossings, predate the move of the bank
+into its cells, and the lever maps of section Attempts name text of the old
+``cells/vco_core.spice``, so the study refuses them today.

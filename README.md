@@ -1,6 +1,6 @@
 # numtank
 
-numtank is a Tcl package for Magic 8.3 that draws the cells an LC oscillator needs on SKY130 thick-oxide devices (nfet_g5v0d10v5 and pfet_g5v0d10v5 at 3.3 V). Every shape is painted with Magic's box and paint commands on the kit's layer types, and no kit generator or kit cell is used. The library is proven by one VCO for the DVB-H local oscillator, which is still being built. The VCO aims at 948 to 1396 MHz, the specification's stretch rows band_low and band_high, which the extracted core does not cover yet (925.12 to 1272.04 MHz at tt, Post-layout report, section Rows on the schematic and on the extracted core). Its core is drawn and held to every row on its capacitance-only extraction in CI, which leaves out the p-well path of the varactor anodes. With that path the core stops oscillating (design item `rc:vco:vco_core`). The generator draws the coils, and the whole VCO with its spiral is not assembled yet.
+numtank is a Tcl package for Magic 8.3 that draws the cells an LC oscillator needs on SKY130 thick-oxide devices (nfet_g5v0d10v5 and pfet_g5v0d10v5 at 3.3 V). Every shape is painted with Magic's box and paint commands on the kit's layer types, and no kit generator or kit cell is used. The library is proven by one VCO for the DVB-H local oscillator, which is still being built. The VCO aims at 948 to 1396 MHz, the specification's stretch rows band_low and band_high, which the extracted core does not cover yet (Post-layout report, section Rows on the schematic and on the extracted core). Its core is drawn, with comb varactor junctions whose anode path meets its 0.5 ohm budget. CI holds its rows on its capacitance-only extraction, on a stand-in of the junctions' sidewall where ngspice stops on the kit's, and holds its start-up at ss and its Kvco at tt and ff on the netlist that keeps each anode's drawn path. The tuning range at ff is 29.695 % against 30 % (design item `vco:spec:tuning_range`). The generator draws the coils, and the whole VCO with its spiral is not assembled yet.
 
 ## What you need
 
@@ -9,10 +9,10 @@ numtank is a Tcl package for Magic 8.3 that draws the cells an LC oscillator nee
 | Magic 8.3 with the sky130A kit under `$PDK_ROOT` | drawing, extraction, the layout check |
 | netgen, ngspice, KLayout | LVS, simulation and DRC, through `signoff` |
 | `signoff` | the project's sign-off command; only a last line of `SIGNOFF PASS` is signed off |
-| tclsh 8.6 with tcltest, GNU make, patch | the build, the unit tests and the planted faults |
+| tclsh 8.6 with tcltest, GNU make, patch, git | the build, the unit tests and the planted faults |
 | python3 with NumPy | the coil's filament cross-check |
 
-On Debian the tclsh row installs with `apt-get install tcl make patch`, and NumPy with `python3 -m pip install numpy`. Magic, netgen, ngspice, KLayout, the kit and `signoff` are expected on the machine.
+On Debian the tclsh row installs with `apt-get install tcl make patch git`, and NumPy with `python3 -m pip install numpy`. Magic, netgen, ngspice, KLayout, the kit and `signoff` are expected on the machine.
 
 ## Commands
 
@@ -68,16 +68,15 @@ The thick-oxide marker and the implants are not painted as layers of their own. 
 | `tail_mirror` | the core's 1:100 tail mirror of 4/0.5 um units in one row, the reference unit at the centre | ibias tail vss |
 | `switch_unit_1` to `switch_unit_4` | a switched MIM unit with MIM sides of 25.4, 24.9, 24.5 and 23.95 um | outp outn sel vdd vss |
 | `bank` | the four switch units stacked, unit k switched by band[k-1], with met4 and met5 tank buses | outp outn band3 band2 band1 band0 vdd vss |
-| `varactor_unit` | an 84 um square pw2nd junction under its 100 um coupling MIM, with its high_po bias resistor (l = 4.3 um, 1268 ohm at tt) | out vctrl vss |
-| `varactor_bank` | two varactor units mirrored, one on each tank node | outp outn vctrl vss |
-| `varactor_comb` | the comb varactor unit that the varactor bank is to take: 62 pw2nd stripes of 1.5 by 48 um (4464 um2) drawn by `comb_junction` with their anode bus under a 10 um met1 to met3 strap on the axis, beside a 150 um coupling MIM, with a high_po bias resistor of l = 1.0 um; not yet placed in the varactor bank | out vctrl vss |
-| `vco_core` | both core pairs, the tail mirror, the bank and the varactor bank, with met4 and met5 tank buses and two met5 coil pads 54 um apart at the top | vdd vss outp outn vctrl band3 band2 band1 band0 ibias |
+| `varactor_unit` | 62 pw2nd stripes of 1.5 by 48 um (4464 um2) drawn by `comb_junction`, with their anode bus under a 10 um met1 to met3 strap on the axis, beside a 150 um coupling MIM, with a high_po bias resistor of l = 1.0 um (508 ohm at tt) | out vctrl vss |
+| `varactor_bank` | two varactor units mirrored about their shared vss strap, one on each tank node | outp outn vctrl vss |
+| `vco_core` | both core pairs, the tail mirror, the bank and the varactor bank, with met4 and met5 tank buses that reach each varactor MIM on a met4 bridge, and two met5 coil pads 54 um apart at the top | vdd vss outp outn vctrl band3 band2 band1 band0 ibias |
 
-Device A has its drain on `outp` and its gate on `outn`, and device B the reverse. `pair_n` and `pair_p` are the baseline sizes, and the core pairs are the sizes that the sizing study chose. Each cell is built by `cells/NAME.tcl`. The schematics of `pair_n`, `pair_p` and `vco_core` are hand-written; those of the core pairs are typed out by `tclsh cells/pair_netlist.tcl NAME n|p FINGERS`, and that of `varactor_comb` by `tclsh cells/varactor_netlist.tcl varactor_comb 62 1.5 48 150 149.31 1.0`.
+Device A has its drain on `outp` and its gate on `outn`, and device B the reverse. `pair_n` and `pair_p` are the baseline sizes, and the core pairs are the sizes that the sizing study chose. Each cell is built by `cells/NAME.tcl`. The schematics of `pair_n`, `pair_p` and `vco_core` are hand-written; those of the core pairs are typed out by `tclsh cells/pair_netlist.tcl NAME n|p FINGERS`, and that of `varactor_unit` by `tclsh cells/varactor_netlist.tcl varactor_unit 62 1.5 48 150 149.31 1.0`.
 
 ## Tank cells
 
-`signoff/bank.toml` signs off the switch units, the bank and the varactor cells: DRC, LVS with ports and sizes, PEX (with resistance for `varactor_comb`), and two benches on the extracted cells at tt, ss and ff. `switch_ac` drives both top plates of each unit in antiphase, as the tank does, with the unit switched in and out, and prints q_on, c_on_ff, c_off_ff, c_off_wiring_ff and ratio with their errors against the hand formula of `sizing/tank_formula.tcl` (R_on from a DC run of the switch alone, the kit's MIM and junction parameters at the corner, and the plates' wiring read from the extracted netlist). `varactor_ac` prints the varactor's Q at mid-control and Cmax/Cmin against Q = w R_b C_j (1 + C_j / C_MIM) and the kit's junction formula. The figures of the last run are in doc/datasheet_bank.rst, which `make datasheet` writes from the run's post logs.
+`signoff/bank.toml` signs off the switch units, the bank and the varactor cells: DRC, LVS with ports and sizes, PEX, and two benches on the extracted cells at tt, ss and ff. `switch_ac` drives both top plates of each unit in antiphase, as the tank does, with the unit switched in and out, and prints q_on, c_on_ff, c_off_ff, c_off_wiring_ff and ratio with their errors against the hand formula of `sizing/tank_formula.tcl` (R_on from a DC run of the switch alone, the kit's MIM and junction parameters at the corner, and the plates' wiring read from the extracted netlist). `varactor_ac` prints the varactor's Q at mid-control and Cmax/Cmin against the kit's junction formula summed over the unit's junctions, with the extracted wiring behind the MIM, across it and across the whole unit read from the simulated netlist (C_inner behind the MIM, C_m the MIM with the wiring across it, C_s their series value, C_out the wiring across the unit, and Q = w R_b C_inner^2 (C_s + C_out) / C_s^2). The figures of the last run are in doc/datasheet_bank.rst, which `make datasheet` writes from the run's post logs.
 
 ## VCO core
 
@@ -87,12 +86,16 @@ Device A has its drain on `outp` and its gate on `outn`, and device B the revers
 
 which takes about 8 CPU-minutes. `make crossings` runs the same study on the merged extracted core at the crossings of the specification's ranges (ss_cold, ff_hot, ss_low and ff_high), outside CI; `make crossings CORE=cells/vco_core.spice` runs it on the schematic. doc/reports/post_layout.rst gives every row on the extracted core beside the schematic's, with the wiring budgets, the planted faults and the crossings.
 
-`make schematic` holds the same rows on the schematic: it runs `signoff sim signoff/vco.toml startup startup_mc band kvco --schematic` into `build/schematic` and `checks/schematic_rows.tcl` reads signoff's own table (`build/schematic/spec/table.md`). It compares no figure with a limit itself. Every binding row must read met, and a row that `signoff/pending` holds is printed with its reason. `make test` runs it after the signoff runs.
+`make schematic` holds the same rows on the schematic: it runs `signoff sim signoff/vco.toml startup startup_mc band kvco --schematic -D schematics=build/standin`, the schematics with each junction's sidewall as its capacitance, into `build/schematic` and `checks/schematic_rows.tcl` reads signoff's own table (`build/schematic/spec/table.md`). It compares no figure with a limit itself. Every binding row must read met, and a row that `signoff/pending` holds is printed with its reason. `make test` runs it after the signoff runs.
 
-`signoff/vco.toml` also plants two faults in copies of the project, from the patches in `tests/faults`: `narrow_pair` cuts both core pairs' fingers from 15 to 5 um, with one entry against settling and one against amplitude, and `open_band_gate` leaves unit 1's gate line out of the bank, with one entry against band_step and one against band_overlap. doc/reports/post_layout.rst gives what each faulted run prints. The overlap entry is not caught and stays in `signoff/pending`.
+`signoff/vco.toml` also plants two faults in copies of the project, from the patches in `tests/faults`: `narrow_pair` cuts both core pairs' fingers from 15 to 5 um, with one entry against settling and one against amplitude, and `open_band_gate` leaves unit 1's gate line out of the bank, with one entry against band_step and one against band_overlap. doc/reports/post_layout.rst gives what each faulted run prints. The overlap entry is not caught and stays in `signoff/pending`, and the other three stay there too while their rows stop on the kit's sidewall without the fault.
 
-The configuration extracts with "c", which ties every well and substrate terminal to its port with no resistance. Magic's "rc" extraction shows what that hides: each varactor junction's anode reaches vss only through the p-well to its ring, and the core stops (design item `rc:vco:vco_core`). `make` therefore also writes `build/extracted/vco_core_anode.spice`, the merged core with the varactor bank's devices replaced by Magic's "rc" extraction of the bank (`signoff extract signoff/bank.toml varactor_bank -D varactor_parasitics=rc`), which `benches/splice_cell.tcl` puts in under the instance's prefix with the capacitance that couples the bank to the rest of the core:
+The configuration extracts with "c", which ties every well and substrate terminal to its port with no resistance, so each varactor junction's anode sits on vss. `make` therefore also writes `build/extracted/vco_core_anode.spice`, the merged core in which each placed varactor unit takes Magic's "rc" extraction of the unit (`signoff extract signoff/bank.toml varactor_unit -D varactor_parasitics=rc`). Magic's "rc" extraction of the bank whole puts the two units' anodes on one node, so `benches/splice_cell.tcl` puts the unit's network in place of each copy's devices in the bank's "c" netlist, and then that bank in place of the core's varactor bank, each under its instance's prefix with the capacitance that couples it to the rest:
 
+    tclsh benches/splice_cell.tcl build/extracted/magic/varactor_bank.spice cells/varactor_bank.spice XP \
+        build/extracted/rc/varactor_unit.spice build/extracted/rc/varactor_bank_xp.spice
+    tclsh benches/splice_cell.tcl build/extracted/rc/varactor_bank_xp.spice cells/varactor_bank.spice XN \
+        build/extracted/rc/varactor_unit.spice build/extracted/rc/varactor_bank.spice
     tclsh benches/splice_cell.tcl build/extracted/magic/vco_core.spice cells/vco_core.spice XV \
         build/extracted/rc/varactor_bank.spice build/extracted/vco_core_spliced.spice
 
@@ -100,9 +103,11 @@ The configuration extracts with "c", which ties every well and substrate termina
 
     tclsh checks/anode_path.tcl build/extracted/rc/varactor_bank.spice 0.5
 
-A junction with a long perimeter cannot be simulated through forward bias in ngspice 45, which steps the sidewall's charge at 0.1 V forward (Core sizing report, section Simulation notes). `benches/sidewall_cap.tcl` writes a stand-in netlist for one corner, with each junction's perimeter moved out of the kit instance into a capacitor of the kit's sidewall at that corner:
+ngspice 45 steps a junction's sidewall charge at 0.1 V forward (Core sizing report, section Simulation notes), and with the combs' 12276 um of perimeter every band run, and the start-up runs at tt and ff, stop on a time step too small. `benches/sidewall_cap.tcl` writes a stand-in netlist in which each junction's perimeter is moved out of the kit instance into a capacitor of the kit's sidewall. Given a corner, each capacitor holds its value at that corner, which is the form that `signoff sim` reads; without one, it holds the kit's own expression and follows whatever corner the deck loads:
 
-    tclsh benches/sidewall_cap.tcl build/extracted/vco_core_merged.spice tt build/extracted/vco_core_sidewall_tt.spice
+    tclsh benches/sidewall_cap.tcl build/extracted/vco_core_merged.spice build/extracted/vco_core_merged_standin_tt.spice tt
+
+`make` writes the stand-ins of the merged and the anode netlists at tt, ss and ff, the merged one in the kit's expression for `make crossings CORE=build/extracted/vco_core_merged_standin.spice`, and a copy of the schematics in `build/standin` with the unit's junctions so converted. `tests/standin_rows.test` runs the band and start-up benches at tt, ss and ff on the merged stand-in, `tests/standin_faults.test` plants `narrow_pair` in a copy of the project and runs its stand-in at ss, and `signoff/pending` names the rows and faults that stand on them.
 
 The tank's metal is held by `checks/path_resistance.tcl`, which counts the resistance of each tank bus and of each bank plate's path to its switch from the drawn metal:
 
