@@ -79,12 +79,12 @@ proc sidewall_cap::per_um {corner} {
 }
 
 # Returns the value and tc1 of a capacitor that gives perimeter um of
-# sidewall at whatever corner and temperature the deck sets. The value reads
-# the kit's own sw_func_nsd_pw_cj. The kit's ctp counts from its tref, and
-# ngspice's tc1 from its tnom of 27 C, so the value is moved to 27 C.
-proc sidewall_cap::capacitor {perimeter} {
+# sidewall at whatever corner and temperature the deck sets, from the terms
+# of kit_sidewall. The value reads the kit's own sw_func_nsd_pw_cj. The kit's
+# ctp counts from its tref, and ngspice's tc1 from its tnom of 27 C, so the
+# value is moved to 27 C.
+proc sidewall_cap::capacitor {perimeter values} {
     variable tnom
-    set values [kit_sidewall]
     set shift [expr {1 + [dict get $values ctp] * ($tnom - [dict get $values tref])}]
     return [list [format "{%.6g*sw_func_nsd_pw_cj}" [expr {$perimeter * [dict get $values cjsw] * $shift}]] \
         [format "tc1=%.6g" [expr {[dict get $values ctp] / $shift}]]]
@@ -98,6 +98,8 @@ proc sidewall_cap::convert_text {text {corner ""}} {
     variable number
     if {$corner ne ""} {
         set per_um [per_um $corner]
+    } else {
+        set terms [kit_sidewall]
     }
     set out {}
     set moved 0
@@ -135,7 +137,7 @@ proc sidewall_cap::convert_text {text {corner ""}} {
         }
         lappend out [join $kept]
         if {$corner eq ""} {
-            lappend out [join [concat [list Csw_$name $cathode $anode] [capacitor [expr {$perimeter * $count}]]]]
+            lappend out [join [concat [list Csw_$name $cathode $anode] [capacitor [expr {$perimeter * $count}] $terms]]]
         } else {
             lappend out [format "Csw_%s %s %s %.6g" $name $cathode $anode [expr {$per_um * $perimeter * $count}]]
         }

@@ -62,7 +62,7 @@ test sidewall-convert-corner {at a corner each capacitor is its perimeter times 
 test sidewall-capacitor-corners {the stand-in's capacitor of 1000 um simulated at tt, ss and ff gives the hand figures within 1e-4} -body {
     # Second simulation of the corner terms: the deck's own corner and
     # temperature must move the capacitor as the hand figures say
-    lassign [sidewall_cap::capacitor 1000] value coefficient
+    lassign [sidewall_cap::capacitor 1000 [sidewall_cap::kit_sidewall]] value coefficient
     lmap corner {tt ss ff} {
         set lines [list "* sidewall stand-in at $corner" [string trimright [sizing::corner_header $corner] \n] \
             "Csw a 0 $value $coefficient" "Va a 0 DC 0 AC 1" ".control" "set num_threads=1" "ac lin 1 1e9 1e9" \
