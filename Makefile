@@ -58,7 +58,7 @@ build/gds/varactor_bank.gds: cells/varactor_unit.tcl
 
 # The core places the other cells from their GDS
 build/gds/vco_core.gds: build/gds/core_pair_p.gds build/gds/core_pair_n.gds build/gds/tail_mirror.gds \
-	build/gds/bank.gds build/gds/varactor_bank.gds
+	build/gds/bank.gds build/gds/varactor_bank.gds cells/varactor_unit.tcl
 
 test: all
 	@unit=0; $(MAKE) --no-print-directory unit || unit=1; \

@@ -102,8 +102,11 @@ set band_far 8.12
 set strap_far [expr {$band_far - 0.22}]
 
 # Find the varactor plates, each a MIM beyond its comb junction, whose
-# met4 top plate starts mim_side inside the plate's outer edge
-set mim_side 150.0
+# met4 top plate starts the unit's MIM side inside the plate's outer edge
+set draw_only 1
+source [file join [file dirname [info script]] varactor_unit.tcl]
+unset draw_only
+set mim_side [dict get $comb_size mim_side]
 set plate_y0 $varactor_y
 set plate_y1 [expr {$varactor_y + $v3 - 0.14}]
 set plate_outer [expr {$v2 - 0.14 - $varactor_axis}]
